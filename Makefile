@@ -9,17 +9,28 @@ F ?= 30e9
 Z0 ?= 50
 CORNER ?= tt
 
-.PHONY: all check test signoff hybrid typ trim crossings cputime lock datasheet clean
+.PHONY: all check test signoff hybrid typ trim cputime lock datasheet clean
 
 all: check
+
+# SET-UP
+# numpy and pytest come from PyPI; ngspice, signoff and the PDK are part of the machine.
+SETUP := build/setup.stamp
+
+$(SETUP): requirements.txt
+	@mkdir -p build
+	@for tool in ngspice $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # TESTS AND SIGN-OFF
 check: test signoff
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(SETUP)
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration found"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -31,20 +42,42 @@ lock:
 	$(SIGNOFF) lock
 
 # DESIGN TOOLS
-hybrid:
+hybrid: $(SETUP)
 	@$(PYTHON) -m nereid.hybrid $(N) $(K) $(THETA) $(F) $(Z0)
 
-typ:
+typ: $(SETUP)
 	$(SIGNOFF) sim signoff/nereid.toml channel --corner tt
 
-trim:
+trim: $(SETUP)
 	@case "$(CORNER)" in \
 	  tt) corner=tt ;; ss) corner=ss_hot ;; ff) corner=ff_cold ;; *) corner=$(CORNER) ;; \
 	esac; \
 	$(SIGNOFF) sim signoff/nereid.toml trim --corner $$corner
 
+# CPU time of one channel run and one trim bench on one core, a benchmark and not a test
+CPU_CORNERS ?= tt ss_hot ff_cold
+
+cputime: $(SETUP)
+	@mkdir -p build/cputime
+	@for corner in $(CPU_CORNERS); do for bench in channel trim; do \
+	  /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall" -a -o build/cputime/times.txt \
+	    $(SIGNOFF) sim signoff/nereid.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    --out build/cputime/$$bench.$$corner > build/cputime/$$bench.$$corner.log 2>&1 & \
+	done; done; wait; cat build/cputime/times.txt
+
 datasheet:
-	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)"; exit 1
+	@echo "make # CPU time of one channel run and one trim bench on one core, a benchmark and not a test
+CPU_CORNERS ?= tt ss_hot ff_cold
+
+cputime: $(SETUP)
+	@mkdir -p build/cputime
+	@for corner in $(CPU_CORNERS); do for bench in channel trim; do \
+	  /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall" -a -o build/cputime/times.txt \
+	    $(SIGNOFF) sim signoff/nereid.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    --out build/cputime/$$bench.$$corner > build/cputime/$$bench.$$corner.log 2>&1 & \
+	done; done; wait; cat build/cputime/times.txt
+
+datasheet: the datasheet is not built yet (listed in signoff/pending)"; exit 1
 
 clean:
 	rm -rf build/signoff

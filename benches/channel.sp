@@ -53,7 +53,54 @@ Cifqn ifqn 0 0.5p
 .control
 set num_threads=1
 save ifip ifin ifqp ifqn vcc vddd vvcc#branch vvddd#branch
+save xrx.xlna.c1p xrx.xlna.e1p xrx.xlna.c1n xrx.xlna.e1n
+save xrx.xlobuf.casp xrx.xlobuf.casn xrx.xlobuf.tail
+save xrx.xmix.xcore.emip xrx.xmix.xcore.emin xrx.xmix.xcore.emqp xrx.xmix.xcore.emqn
+save xrx.xmix.taili xrx.xmix.tailq
 tran 0.5p 23n 0 1p
+
+* PEAK VCE
+* Devices whose base cannot sink current: LNA and buffer lower pairs,
+* transconductors and quads. Cascodes sit on vcas and are left out.
+let vce_lna_p_t = v(xrx.xlna.c1p) - v(xrx.xlna.e1p)
+meas tran vce_lna_p max vce_lna_p_t from=3n to=23n
+let vce_lna_n_t = v(xrx.xlna.c1n) - v(xrx.xlna.e1n)
+meas tran vce_lna_n max vce_lna_n_t from=3n to=23n
+let vce_buf_p_t = v(xrx.xlobuf.casp) - v(xrx.xlobuf.tail)
+meas tran vce_buf_p max vce_buf_p_t from=3n to=23n
+let vce_buf_n_t = v(xrx.xlobuf.casn) - v(xrx.xlobuf.tail)
+meas tran vce_buf_n max vce_buf_n_t from=3n to=23n
+let vce_gm_ip_t = v(xrx.xmix.xcore.emip) - v(xrx.xmix.taili)
+meas tran vce_gm_ip max vce_gm_ip_t from=3n to=23n
+let vce_gm_in_t = v(xrx.xmix.xcore.emin) - v(xrx.xmix.taili)
+meas tran vce_gm_in max vce_gm_in_t from=3n to=23n
+let vce_gm_qp_t = v(xrx.xmix.xcore.emqp) - v(xrx.xmix.tailq)
+meas tran vce_gm_qp max vce_gm_qp_t from=3n to=23n
+let vce_gm_qn_t = v(xrx.xmix.xcore.emqn) - v(xrx.xmix.tailq)
+meas tran vce_gm_qn max vce_gm_qn_t from=3n to=23n
+let vce_quad_pp_i_t = v(ifip) - v(xrx.xmix.xcore.emip)
+meas tran vce_quad_pp_i max vce_quad_pp_i_t from=3n to=23n
+let vce_quad_pn_i_t = v(ifip) - v(xrx.xmix.xcore.emin)
+meas tran vce_quad_pn_i max vce_quad_pn_i_t from=3n to=23n
+let vce_quad_np_i_t = v(ifin) - v(xrx.xmix.xcore.emip)
+meas tran vce_quad_np_i max vce_quad_np_i_t from=3n to=23n
+let vce_quad_nn_i_t = v(ifin) - v(xrx.xmix.xcore.emin)
+meas tran vce_quad_nn_i max vce_quad_nn_i_t from=3n to=23n
+let vce_quad_pp_q_t = v(ifqp) - v(xrx.xmix.xcore.emqp)
+meas tran vce_quad_pp_q max vce_quad_pp_q_t from=3n to=23n
+let vce_quad_pn_q_t = v(ifqp) - v(xrx.xmix.xcore.emqn)
+meas tran vce_quad_pn_q max vce_quad_pn_q_t from=3n to=23n
+let vce_quad_np_q_t = v(ifqn) - v(xrx.xmix.xcore.emqp)
+meas tran vce_quad_np_q max vce_quad_np_q_t from=3n to=23n
+let vce_quad_nn_q_t = v(ifqn) - v(xrx.xmix.xcore.emqn)
+meas tran vce_quad_nn_q max vce_quad_nn_q_t from=3n to=23n
+let vce_peak = vce_lna_p
+foreach device vce_lna_n vce_buf_p vce_buf_n vce_gm_ip vce_gm_in vce_gm_qp vce_gm_qn vce_quad_pp_i vce_quad_pn_i vce_quad_np_i vce_quad_nn_i vce_quad_pp_q vce_quad_pn_q vce_quad_np_q vce_quad_nn_q
+  if $device > vce_peak
+    let vce_peak = $device
+  end
+end
+echo "vce_peak_v = $&vce_peak"
 
 * supply power averaged over the record, so a dead operating point shows
 let supply = -1e3*(v(vcc)*vvcc#branch + v(vddd)*vvddd#branch)

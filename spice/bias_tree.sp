@@ -8,18 +8,18 @@ XRhelp vtail gnd gnd rppd w=1e-6 l=38e-6 b=0   $ 10 kohm, 100 uA standing curren
 
 * INPUT PAIR BASE LEVEL
 * vbase is one Vbe plus a fraction of vcc, so it rises at cold with the
-* input pairs' Vbe and the tails below them keep about 0.3 V.
-XRbup vcc vbase gnd rppd w=1e-6 l=17.7e-6 b=0  $ 4.7 kohm, 300 uA into the diode at tt
+* input pairs' Vbe and the tails below them keep about 0.35 V.
+XRbup vcc vbase gnd rppd w=1e-6 l=9.75e-6 b=0  $ 2.6 kohm, 500 uA keeps vbase near 0.6 kohm
 XQbd vbase vbase ebd gnd npn13G2 Nx=1          $ diode, Vbe of the input pairs' density
-XRbd ebd gnd gnd rppd w=2e-6 l=7e-6 b=0        $ 0.93 kohm, 0.28 V above the diode
+XRbd ebd gnd gnd rppd w=2e-6 l=5.3e-6 b=0      $ 0.72 kohm, 0.36 V above the diode leaves the tails 0.2 V of Vce
 
 * CASCODE BASE LEVEL
 * Two diodes in series: vcas can sink the reversed base current of a cascode
 * at ff_cold, since the excess simply flows in the stack.
-XRcup vcc vcas gnd rppd w=2e-6 l=15e-6 b=0     $ 2 kohm, 300 uA down the stack
+XRcup vcc vcas gnd rppd w=2e-6 l=15e-6 b=0     $ 2 kohm, 250 uA down the stack
 XQcd1 vcas vcas ncd gnd npn13G2 Nx=1           $ upper diode
 XQcd2 ncd ncd ecd gnd npn13G2 Nx=1             $ lower diode
-XRcd ecd gnd gnd rppd w=2e-6 l=6.4e-6 b=0      $ 0.87 kohm, 0.26 V on top of two Vbe
+XRcd ecd gnd gnd rppd w=2e-6 l=10.9e-6 b=0     $ 1.45 kohm, keeps the lower devices 0.7 V above the raised vbase
 
 * QUAD BASE LEVEL
 * vquad hangs a fixed drop below vcc, so the quad emitters follow the IF

@@ -1,0 +1,55 @@
+lna noise figure at 30 GHz from a 100 ohm differential source
+.include $ROOT/spice/iq_mixer.sp
+
+* SUPPLY AND BIAS
+Vvcc vcc 0 {vdd}
+Iref vcc iref 100u
+Xbias iref vtail vbase vcas vquad vcc 0 bias_tree
+
+* SOURCE
+* The source resistors are noiseless and the 290 K source noise is put back
+* in the figure, so it follows the standard definition at every corner
+* temperature. The 10 Mohm pair only holds the floating source at 0 V DC.
+Vin sp sn dc 0 ac 1
+Rsp sp rfp 50 noisy=0
+Rsn sn rfn 50 noisy=0
+Rgp sp 0 10meg noisy=0
+Rgn sn 0 10meg noisy=0
+
+* LNA
+Xlna rfp rfn outp outn vbase vcas vtail vcc 0 lna
+XWrfp outp 0 cparasitic c=8f                   $ 30 um route to the mixer
+XWrfn outn 0 cparasitic c=8f                   $ 30 um route to the mixer
+
+* MIXER LOAD
+* The hybrid terminates each LO pin in 50 ohm behind its own coupling cap,
+* which keeps the quad bases at vquad.
+Xmix outp outn loip loin loqp loqn ifip ifin ifqp ifqn vbase vquad vtail vcc 0 iq_mixer
+XClip loip tip cap_cmim w=14u l=14u
+XClin loin tin cap_cmim w=14u l=14u
+XClqp loqp tqp cap_cmim w=14u l=14u
+XClqn loqn tqn cap_cmim w=14u l=14u
+XCPip tip 0 cparasitic c=3f
+XCPin tin 0 cparasitic c=3f
+XCPqp tqp 0 cparasitic c=3f
+XCPqn tqn 0 cparasitic c=3f
+XRtip tip 0 0 rppd w=4u l=0.5u b=0
+XRtin tin 0 0 rppd w=4u l=0.5u b=0
+XRtqp tqp 0 0 rppd w=4u l=0.5u b=0
+XRtqn tqn 0 0 rppd w=4u l=0.5u b=0
+Cifip ifip 0 0.5p
+Cifin ifin 0 0.5p
+Cifqp ifqp 0 0.5p
+Cifqn ifqn 0 0.5p
+
+* ngspice refuses .noise on KLU, so the deck selects the sparse solver.
+.options sparse
+
+.control
+set num_threads=1
+noise v(outp, outn) vin lin 1 30e9 30e9
+setplot noise1
+let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*100))
+echo "nf_db = $&nf"
+.endc
+.end

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification, the plan and its locked rows. They worked concrete cases through it by
+hand arithmetic and reported only faults they could show. A second reading of the plan
+and the specification added three cases (R1 to R3 below). The table keeps each case
+with its severity, what was done about it, and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Moving every Cs together hardly moves the quadrature, because the coupler's
+       symmetry holds it at 90 deg (under 2 deg for +/-10 % of Cs with Q 12 coils).
+     - fatal
+     - Antisymmetric banks: cells 1 and 3 take the trim bits, cells 2 and 4 their
+       complements, so total Cs is constant and the quadrature moves to first order.
+     - ``hybrid_ac`` at codes 0, 4 and 7 at every corner (quadrature and step size)
+   * - 2
+     - The bank's off switches load the even mode beyond its 17 fF per cell.
+     - fatal
+     - Span cut to +/-4 deg, gates fed through rppd of 10 kohm or more, drain and
+       source biased to the bit's complement, every capacitance to ground counted
+       against the allowance.
+     - ``hybrid_ac`` split, match and quadrature at codes 0 and 7 at ss_hot and ff_cold
+   * - 3
+     - An end-loaded ladder does not realise the coupler equations (-4.42/-2.11 dB).
+     - serious
+     - Centre-loaded ladder (L/2, L, L, L, L/2) in the circuit and in the calculator's test.
+     - ``tests/test_hybrid.py``: centre-loaded ladder passes 3 +/- 0.3 dB and
+       90 +/- 2 deg, the end-loaded ladder is a case that must fail
+   * - 4
+     - The trim search can keep the half step on the wrong side, and a straight line
+       through three codes misleads it on a bowed code curve.
+     - serious
+     - The search interpolates from codes 0 and 7, measures the nearest half step, and
+       takes the crossing of the three measured points, so the half step follows the
+       sign of the residual.
+     - ``tests/test_trim.py`` (linear 2 deg steps, falling curve, bowed curves both
+       ways), and the ``trim`` bench
+   * - 5
+     - A route difference between the loi and loq nets moves the quadrature by about
+       0.27 deg per fF, far beyond the budget with the core at one end of the hybrid.
+     - serious
+     - Folded hybrid floorplan, four equal LO routes carried as equal estimated
+       loads in ``iq_mixer``.
+     - ``hybrid_ac`` prints the I and Q port loads and their difference (1 fF limit)
+   * - 6
+     - If Q took the far end of line 2, the quadrature would read -90 deg.
+     - minor
+     - ``loq`` is the near end of line 2 and feeds the Q mixer.
+     - ``tests/test_phase.py`` (RF below LO reads -90 deg, swapped I and Q), and
+       ``hybrid_ac`` (``loq`` leads)
+   * - 7
+     - The LO buffer breaks BVCEO at ff_cold (2.5 V of Vce with a base that cannot sink).
+     - serious
+     - Cascoded buffer, cascode bases on a diode stack that sinks the reversed current.
+     - ``channel`` prints ``vce_peak_v``, held to 1.4 V by the project row ``vce_headroom``
+   * - 8
+     - A fixed coil Q hides the gain lost at hot; the slow, hot crossing costs more.
+     - serious
+     - Benches keep Q 12 as specified; the 2 dB gain margin at ss_hot is checked by
+       recorded crossing runs.
+     - Not run yet: the crossing runs belong to the corners work
+   * - 9
+     - Trimming phase through the split breaks the amplitude budget.
+     - serious
+     - Antisymmetric banks keep the split within 0.2 dB; a mixer bench measures IF gain
+       against LO amplitude.
+     - ``mixer_lo`` (IF gain at 0.2 to 0.4 V of LO and its slope), ``trim`` bench
+       ``imbalance_db``
+   * - 10
+     - The CI time was counted too low (6 runs per trim bench, 90 s not measured).
+     - serious
+     - Search cut to 3 runs plus the held run; channel run time measured.
+     - Recorded CPU times in the README
+   * - R1
+     - The model agreement row can pass with a model that is several degrees wrong,
+       because each side nulls its own error and the distance from 90 deg is unsigned.
+     - serious
+     - ``model_error_deg`` is to be the absolute difference of the signed
+       ``quadrature_deg`` of model and transistors, both at the transistors' chosen
+       code pair and the same corner conditions.
+     - Not built yet: the model is on the pending list with this rule
+   * - R2
+     - The 1.4 V collector-emitter limit was printed but never judged.
+     - serious
+     - The project row ``vce_headroom`` holds ``channel.vce_peak_v`` to 1.4 V at every
+       corner; the quad base level hangs a fixed drop below vcc, so the quads' Vce
+       does not grow with supply.
+     - ``channel`` at every corner (row ``vce_headroom``)
+   * - R3
+     - The model would trim at the hot or cold corner instead of at 2.5 V and 27 C.
+     - serious
+     - The model's pair is to be chosen from block runs at 2.5 V and 27 C for each
+       process corner and then evaluated with the corner's own parameters, as the
+       transistor trim bench already does.
+     - Not built yet: the model is on the pending list with this rule

@@ -1,0 +1,34 @@
+# Design failures
+
+Each entry is a failure met while building the channel, with its cause and the fix that was taken.
+
+## Bias tree
+
+- **Tails in soft saturation.** The first bias tree put vbase only 0.05 to 0.15 V above vtail, so the LNA, LO buffer and mixer tails ran at 0.06 to 0.14 V of Vce and the core currents followed vbase rather than the mirror (5.3 mA instead of 6 mA in the LNA at ss_hot). Cause: the vbase diode branch was sized for one Vbe plus 0.28 V at 300 uA with a 0.84 kohm source impedance, and the input pairs' base current pulled it down a further 40 mV. Fix: 500 uA in the branch and 0.36 V above the diode, which raises vbase by 0.1 V and lowers its impedance to about 0.6 kohm. vcas was raised by the same 0.1 V so that the LNA's lower pair keeps 0.7 V of Vce.
+
+## LNA
+
+- **Figures printed after a later analysis were lost.** Values computed after `sp` were echoed after the following `ac` run and gave "no such variable". Fix: echo them before the next analysis.
+- **`.noise` refused under KLU.** ngspice stops with "Noise simulation is not (yet) supported with 'option KLU'". Fix: `.options sparse` in the noise deck.
+- **Source resistor noise at the wrong temperature.** The instance parameter `temp=` on a resistor shifts its noise temperature by 27 K. Fix: the source resistors are noiseless and the 290 K source noise is added in the noise figure formula.
+- **Tail current too high.** A 36 ohm tail resistor gave 7.4 mA. Fix: 53 ohm.
+
+## LO buffer and mixers
+
+- **Dead operating point.** The LO pins were first terminated in 50 ohm to ground at DC, which pulled the quad bases low and left an operating point with no current (a NaN warning from the temperature limiter). Fix: the quads are driven through a MIM, as the hybrid's output coupling capacitor does in the channel.
+- **Low core current.** Tail Nx=4 with Nx=2 transconductors gave 2.5 mA per core instead of 3 mA, with the tail node at 0.23 V. Fix: tail Nx=10 and transconductors Nx=4; the root cause was the bias tree's low vbase (above).
+- **LO slope too steep.** Quads at Nx=1 gave 0.38 dB per dB of LO at tt and 0.46 at ss_hot, against 0.25. Fix: quads at Nx=2.
+- **Buffer output far too large.** A series-C L-match gave 0.66 V into 50 ohm and collector peaks of 3.8 V. Fix: drive the hybrid from the collector and set the level with a 340 ohm shunt rppd.
+- **Short rppd values off.** The head resistance of about 66 ohm um / w makes short resistors well above their sheet-only value (145 ohm instead of 126 ohm). Fix: every resistor value in the mixer and buffer was measured in a scratch deck.
+- **Control-block traps.** `linearize` opens a new plot, so vectors computed before it are lost, and there is no `atan2`. Fix: compute after `linearize`, and take phases with `ph()`.
+
+## Hybrid
+
+- **Route load in series.** The 10 fF route load was first placed in series with the port instead of to ground, which cost 9 dB of LO level. Fix: tie it to ground.
+- **Floating node at ss_hot.** A stand-in load with a node between two coupling capacitors failed its operating point ("timestep too small"). The real `iq_mixer` biases the quad bases on its pins, so the node does not exist in the channel. A pin resistor inside the hybrid was tried and removed, because it would have pulled vquad down.
+- **`compose ... values` misreads a leading minus sign.** Fix: the bench offsets each entry by 1000 and subtracts it afterwards.
+- **Paper's Table 1 not matched at K = -3 dB.** The table's Ze 89.4 ohm and Cs 201.5 fF come out only with k = 1/sqrt(2), the exact half-power point (K = -3.0103 dB). Fix: the calculator takes K as given, and the test passes -3.0103 dB for the paper's case.
+
+## Channel
+
+- **Peak Vce measures failed.** `meas tran ... max v(a,b)` in a control block reads `v(a,b)` as a vector name and finds none. Fix: form each difference with `let` first and measure the vector.
