@@ -66,18 +66,7 @@ cputime: $(SETUP)
 	done; done; wait; cat build/cputime/times.txt
 
 datasheet:
-	@echo "make # CPU time of one channel run and one trim bench on one core, a benchmark and not a test
-CPU_CORNERS ?= tt ss_hot ff_cold
-
-cputime: $(SETUP)
-	@mkdir -p build/cputime
-	@for corner in $(CPU_CORNERS); do for bench in channel trim; do \
-	  /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall" -a -o build/cputime/times.txt \
-	    $(SIGNOFF) sim signoff/nereid.toml $$bench --corner $$corner --samples 0 -j 1 \
-	    --out build/cputime/$$bench.$$corner > build/cputime/$$bench.$$corner.log 2>&1 & \
-	done; done; wait; cat build/cputime/times.txt
-
-datasheet: the datasheet is not built yet (listed in signoff/pending)"; exit 1
+	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)"; exit 1
 
 clean:
 	rm -rf build/signoff

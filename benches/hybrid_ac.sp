@@ -75,7 +75,7 @@ foreach code 0 1 2 3 4 5 6 7
   if $code = 4
     let load_i = 1e15*imag(i(VSI)/v(loip))/(2*pi*30e9)
     let load_q = 1e15*imag(i(VSQ)/v(loqp))/(2*pi*30e9)
-    let load_diff = abs(load_i - load_q)
+    let load_diff = floor(1000*abs(load_i - load_q) + 0.5)/1000
     set load_i_text = "$&load_i"
     set load_q_text = "$&load_q"
     set load_diff_text = "$&load_diff"
