@@ -56,7 +56,7 @@ save ifip ifin ifqp ifqn vcc vddd vvcc#branch vvddd#branch
 save xrx.xlna.c1p xrx.xlna.e1p xrx.xlna.c1n xrx.xlna.e1n
 save xrx.xlobuf.casp xrx.xlobuf.casn xrx.xlobuf.tail
 save xrx.xmix.xcore.emip xrx.xmix.xcore.emin xrx.xmix.xcore.emqp xrx.xmix.xcore.emqn
-save xrx.xmix.taili xrx.xmix.tailq
+save xrx.xmix.taili xrx.xmix.tailq xrx.loip xrx.loin xrx.loqp xrx.loqn
 tran 0.5p 23n 0 1p
 
 * PEAK VCE
@@ -101,6 +101,18 @@ foreach device vce_lna_n vce_buf_p vce_buf_n vce_gm_ip vce_gm_in vce_gm_qp vce_g
   end
 end
 echo "vce_peak_v = $&vce_peak"
+
+* LO AT THE QUADS
+let lo_i = v(xrx.loip) - v(xrx.loin)
+let lo_q = v(xrx.loqp) - v(xrx.loqn)
+meas tran lo_i_max max lo_i from=3n to=23n
+meas tran lo_i_min min lo_i from=3n to=23n
+meas tran lo_q_max max lo_q from=3n to=23n
+meas tran lo_q_min min lo_q from=3n to=23n
+let lo_i_peak = (lo_i_max - lo_i_min)/2
+let lo_q_peak = (lo_q_max - lo_q_min)/2
+echo "lo_i_peak_v = $&lo_i_peak"
+echo "lo_q_peak_v = $&lo_q_peak"
 
 * supply power averaged over the record, so a dead operating point shows
 let supply = -1e3*(v(vcc)*vvcc#branch + v(vddd)*vvddd#branch)

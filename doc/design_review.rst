@@ -22,7 +22,8 @@ with its severity, what was done about it, and the test or run that covers it no
      - fatal
      - Antisymmetric banks: cells 1 and 3 take the trim bits, cells 2 and 4 their
        complements, so total Cs is constant and the quadrature moves to first order.
-     - ``hybrid_ac`` at codes 0, 4 and 7 at every corner (quadrature and step size)
+     - ``hybrid_ac`` at codes 0, 4 and 7 at every corner (quadrature and step size), and
+       the ``trim`` bench; the calculator's ladder test with the banks is not written yet
    * - 2
      - The bank's off switches load the even mode beyond its 17 fF per cell.
      - fatal

@@ -32,3 +32,6 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Channel
 
 - **Peak Vce measures failed.** `meas tran ... max v(a,b)` in a control block reads `v(a,b)` as a vector name and finds none. Fix: form each difference with `let` first and measure the vector.
+- **Quadrature 1.06 degrees off at the default tolerance.** At `reltol=1e-3` the channel read 90.59 degrees at tt, against 89.53 at `reltol=1e-4` and 89.41 at `reltol=1e-5`. With `reltol=1e-3` and a 0.25 ps largest step it read 89.47, so the error is the time step that the default tolerance allows, not the Newton tolerance. Fix: every bench runs at `reltol=1e-4`, which is within about 0.12 degree of the finer runs; a 0.5 ps largest step at `reltol=1e-4` moved the result by under 0.01 degree.
+- **A short search record is biased.** Search runs at a 500 MHz IF (RF at 30.5 GHz, 4 ns record after 3 ns of settling) would have cost a third of the CPU time, but read 88.43 degrees where the full record reads 89.53 at tt. The search therefore uses the full channel bench.
+- **Channel run over its CPU budget.** One channel run takes about 270 s of CPU at tt on an idle core, against the plan's 90 s, so a trim bench takes about 20 minutes and CI about an hour on 8 cores. Not fixed yet; the run times are recorded in the README.
