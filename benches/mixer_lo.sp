@@ -63,39 +63,18 @@ foreach level 0.2 0.28 0.32 0.4
   let vce_run = max(max(vce_quad_i, vce_quad_q), max(vce_gm, $vce_all))
   set vce_all = "$&vce_run"
 
-  * BINS OVER TWO WHOLE IF CYCLES
-  * The slope is taken against the measured 30 GHz amplitude at the quad
-  * bases, not the nominal level.
-  linearize ifip ifin ifqp ifqn loip loin xmix.basep xmix.basen
-  let n = length(time) - 2
-  let t = time[0,n]
-  let w_if = 2*pi*100e6*t
-  let w_lo = 2*pi*30e9*t
-  let w_rf = 2*pi*30.1e9*t
-  let vif_i = v(ifip)[0,n] - v(ifin)[0,n]
-  let vif_q = v(ifqp)[0,n] - v(ifqn)[0,n]
-  let vlo = v(loip)[0,n] - v(loin)[0,n]
-  let vrf = v(xmix.basep)[0,n] - v(xmix.basen)[0,n]
-  let a_i = 2*sqrt(mean(vif_i*cos(w_if))^2 + mean(vif_i*sin(w_if))^2)
-  let a_q = 2*sqrt(mean(vif_q*cos(w_if))^2 + mean(vif_q*sin(w_if))^2)
-  let a_lo = 2*sqrt(mean(vlo*cos(w_lo))^2 + mean(vlo*sin(w_lo))^2)
-  let a_rf = 2*sqrt(mean(vrf*cos(w_rf))^2 + mean(vrf*sin(w_rf))^2)
-  let g_i = 20*log10(a_i/a_rf)
-  let g_q = 20*log10(a_q/a_rf)
-  set gain_i_$level = "$&g_i"
-  set gain_q_$level = "$&g_q"
-  set lo_pin_$level = "$&a_lo"
+  * RECORD
+  * The post script takes the 30 GHz amplitude at the quad bases, so the
+  * slope is against the measured LO level and not the nominal one.
+  let vif_i = v(ifip) - v(ifin)
+  let vif_q = v(ifqp) - v(ifqn)
+  let vlo = v(loip) - v(loin)
+  let vrf = v(xmix.basep) - v(xmix.basen)
+  wrdata mixer_lo_$level vif_i vif_q vlo vrf
   destroy all
 end
 
 * FIGURES
-let slope = ($gain_i_0.28 - $gain_i_0.2)/(20*log10($lo_pin_0.28/$lo_pin_0.2))
-echo "gain_i_lo020_db = $gain_i_0.2"
-echo "gain_i_lo032_db = $gain_i_0.32"
-echo "gain_i_lo040_db = $gain_i_0.4"
-echo "gain_q_lo032_db = $gain_q_0.32"
-echo "lo_pin_lo020_v = $lo_pin_0.2"
-echo "lo_slope_db_per_db = $&slope"
 echo "vce_peak_v = $vce_all"
 .endc
 

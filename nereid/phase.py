@@ -38,7 +38,10 @@ def tone(time, values, freq, start, stop, points_per_cycle=None):
     if whole < 2:
         raise RecordError(f"window holds {whole} cycle(s), at least 2 are needed")
     span = stop - start
-    if time[0] > start + 1e-9 * span or time[-1] < stop - 1e-9 * span:
+    # A simulator's first saved point can land a fraction of a step past the
+    # window's start, so allow 2 % of a cycle at either end.
+    slack = 0.02 / freq
+    if time[0] > start + slack or time[-1] < stop - slack:
         raise RecordError(
             f"record {time[0]:.4g}..{time[-1]:.4g} s does not cover the window "
             f"{start:.4g}..{stop:.4g} s")
