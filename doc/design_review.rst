@@ -75,8 +75,8 @@ with its severity, what was done about it, and the test or run that covers it no
      - serious
      - Antisymmetric banks keep the split within 0.2 dB; a mixer bench measures IF gain
        against LO amplitude.
-     - ``mixer_lo`` (IF gain at 0.2 to 0.4 V of LO and its slope), ``trim`` bench
-       ``imbalance_db``
+     - ``mixer_lo`` (IF gain at 0.2 to 0.4 V of LO and its slope, held by the project row
+       ``mixer_lo_slope``, open at ss_hot), ``trim`` bench ``imbalance_db``
    * - 10
      - The CI time was counted too low (6 runs per trim bench, 90 s not measured).
      - serious

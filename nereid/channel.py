@@ -1,7 +1,5 @@
 import math
-import os
 import sys
-from pathlib import Path
 
 from nereid import phase
 
@@ -37,15 +35,7 @@ def measure(path):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = measure(folder / "channel_if.txt")
-    except phase.RecordError as error:
-        print(f"channel post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return phase.post("channel post", lambda folder: measure(folder / "channel_if.txt"))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
 import math
-import os
 import sys
-from pathlib import Path
 
 from nereid import phase
 
@@ -48,15 +46,7 @@ def figures(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(folder)
-    except phase.RecordError as error:
-        print(f"mixer post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return phase.post("mixer post", figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,7 @@
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -95,3 +98,16 @@ def read_columns(path, columns):
         if not np.allclose(table[:, 2 * index], time, rtol=0, atol=1e-18):
             raise RecordError(f"{path}: column {2 * index} is not the time axis")
     return time, [table[:, 2 * index + 1] for index in range(columns)]
+
+
+def post(label, compute):
+    """Run a bench's post step on the run folder and print its figures."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = compute(folder)
+    except RecordError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0

@@ -35,3 +35,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Quadrature 1.06 degrees off at the default tolerance.** At `reltol=1e-3` the channel read 90.59 degrees at tt, against 89.53 at `reltol=1e-4` and 89.41 at `reltol=1e-5`. With `reltol=1e-3` and a 0.25 ps largest step it read 89.47, so the error is the time step that the default tolerance allows, not the Newton tolerance. Fix: every bench runs at `reltol=1e-4`, which is within about 0.12 degree of the finer runs; a 0.5 ps largest step at `reltol=1e-4` moved the result by under 0.01 degree.
 - **A short search record is biased.** Search runs at a 500 MHz IF (RF at 30.5 GHz, 4 ns record after 3 ns of settling) would have cost a third of the CPU time, but read 88.43 degrees where the full record reads 89.53 at tt. The search therefore uses the full channel bench.
 - **Channel run over its CPU budget.** One channel run takes about 270 s of CPU at tt on an idle core, against the plan's 90 s, so a trim bench takes about 20 minutes and CI about an hour on 8 cores. Not fixed yet; the run times are recorded in the README.
+- **Trim bench timed out.** With every core busy, the trim bench at ff_cold and one mismatch sample had not finished after the 30 minutes first allowed (four channel runs of 6 to 9 minutes each under load). Fix: the bench is allowed 90 minutes; the run time itself is listed as open.
+
+## Mixer LO slope
+
+- **Slope at the weakest bench drive over 0.25 dB per dB at ss_hot.** Raising vbase by 0.1 V lowered the transconductors' Vce and moved the slope between 0.2 and 0.28 V of LO from 0.229 to 0.264 dB per dB at ss_hot. Between 0.32 and 0.4 V, the range the channel delivers, it is 0.068. Not fixed yet: the row stays open until the quads are resized.
