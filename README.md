@@ -15,7 +15,7 @@ The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits 
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice, printed by the CI run `signoff run signoff/nereid.toml` (configuration `nereid`, kind models) on the commit that added this table. No block is drawn yet and the model is not built, so nothing here is extracted or from the model.
+Every figure below is from the schematic netlists in ngspice, printed by `signoff run signoff/nereid.toml` (configuration `nereid`, kind models) in a run of `.ci/run` on a fresh clone. The circuits and benches have not changed since that run. No block is drawn yet and the model is not built, so nothing here is extracted or from the model.
 
 At the typical corner (2.5 V, 27 C, reset code 4 on both hybrids):
 
