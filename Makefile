@@ -8,8 +8,9 @@ THETA ?= 66
 F ?= 30e9
 Z0 ?= 50
 CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: all check test signoff hybrid typ trim cputime lock datasheet clean
+.PHONY: all check test signoff hybrid typ trim cputime crossings lock datasheet clean layout
 
 all: check
 
@@ -19,7 +20,7 @@ SETUP := build/setup.stamp
 
 $(SETUP): requirements.txt
 	@mkdir -p build
-	@for tool in ngspice $(SIGNOFF); do \
+	@for tool in ngspice klayout $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@touch $@
@@ -30,7 +31,7 @@ check: test signoff
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP)
+signoff: $(SETUP) layout
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration found"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -45,10 +46,10 @@ lock:
 hybrid: $(SETUP)
 	@$(PYTHON) -m nereid.hybrid $(N) $(K) $(THETA) $(F) $(Z0)
 
-typ: $(SETUP)
+typ: $(SETUP) layout
 	$(SIGNOFF) sim signoff/nereid.toml channel --corner tt
 
-trim: $(SETUP)
+trim: $(SETUP) layout
 	@case "$(CORNER)" in \
 	  tt) corner=tt ;; ss) corner=ss_hot ;; ff) corner=ff_cold ;; *) corner=$(CORNER) ;; \
 	esac; \
@@ -57,13 +58,26 @@ trim: $(SETUP)
 # CPU time of one channel run and one trim bench on one core, a benchmark and not a test
 CPU_CORNERS ?= tt ss_hot ff_cold
 
-cputime: $(SETUP)
+cputime: $(SETUP) layout
 	@mkdir -p build/cputime
 	@for corner in $(CPU_CORNERS); do for bench in channel trim; do \
 	  /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall" -a -o build/cputime/times.txt \
 	    $(SIGNOFF) sim signoff/nereid.toml $$bench --corner $$corner --samples 0 -j 1 \
 	    --out build/cputime/$$bench.$$corner > build/cputime/$$bench.$$corner.log 2>&1 & \
 	done; done; wait; cat build/cputime/times.txt
+
+# LAYOUT
+# The GDS is a build output; the picture in doc/ is committed.
+KLAYOUT ?= klayout
+
+layout:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
+	  -rd output=build/gds/iq_mixer_core.gds -rd png=doc/iq_mixer_core.png -r layout/iq_mixer_core.py
+
+# Crossings of the specification's ranges, outside CI; logs in build/crossings
+crossings: $(SETUP) layout
+	crossings/run.sh $(JOBS)
 
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)"; exit 1

@@ -5,7 +5,6 @@ nereid-mix channel transient, RF 30.1 GHz and LO 30 GHz to 100 MHz I and Q
 .param code_a=4 code_b=4                      $ reset code on both hybrids
 .param rf_emf=8.944e-3                        $ -40 dBm available from 100 ohm, peak differential EMF
 .param lo_emf=0.8944                          $ 0 dBm available from 100 ohm
-.param trim_edge=50p                          $ bit driver edge
 
 * SUPPLIES AND REFERENCE
 Vvcc vcc 0 {vdd}
@@ -25,14 +24,16 @@ Rlop losp lop 50
 Rlon losn lon 50
 
 * TRIM DRIVERS
-* Each bit rises from 0 to its level after 100 ps through 1 kohm, so the
-* banks settle well inside the 3 ns before the record.
-Vta0 ta0 0 pwl(0 0 100p 0 {100p+trim_edge} {vddd*(code_a-2*floor(code_a/2))})
-Vta1 ta1 0 pwl(0 0 100p 0 {100p+trim_edge} {vddd*(floor(code_a/2)-2*floor(code_a/4))})
-Vta2 ta2 0 pwl(0 0 100p 0 {100p+trim_edge} {vddd*floor(code_a/4)})
-Vtb0 tb0 0 pwl(0 0 100p 0 {100p+trim_edge} {vddd*(code_b-2*floor(code_b/2))})
-Vtb1 tb1 0 pwl(0 0 100p 0 {100p+trim_edge} {vddd*(floor(code_b/2)-2*floor(code_b/4))})
-Vtb2 tb2 0 pwl(0 0 100p 0 {100p+trim_edge} {vddd*floor(code_b/4)})
+* The bits are static levels through 1 kohm, as the trim register holds them,
+* so the operating point already has the banks in their final state. A bit
+* edge at the start left the switch nodes settling for 5 ns at ss_hot and
+* moved the quadrature by 0.2 deg.
+Vta0 ta0 0 {vddd*(code_a-2*floor(code_a/2))}
+Vta1 ta1 0 {vddd*(floor(code_a/2)-2*floor(code_a/4))}
+Vta2 ta2 0 {vddd*floor(code_a/4)}
+Vtb0 tb0 0 {vddd*(code_b-2*floor(code_b/2))}
+Vtb1 tb1 0 {vddd*(floor(code_b/2)-2*floor(code_b/4))}
+Vtb2 tb2 0 {vddd*floor(code_b/4)}
 Rta0 ta0 trim_a0 1k
 Rta1 ta1 trim_a1 1k
 Rta2 ta2 trim_a2 1k
@@ -57,43 +58,46 @@ save xrx.xlna.c1p xrx.xlna.e1p xrx.xlna.c1n xrx.xlna.e1n
 save xrx.xlobuf.casp xrx.xlobuf.casn xrx.xlobuf.tail
 save xrx.xmix.xcore.emip xrx.xmix.xcore.emin xrx.xmix.xcore.emqp xrx.xmix.xcore.emqn
 save xrx.xmix.taili xrx.xmix.tailq xrx.loip xrx.loin xrx.loqp xrx.loqn
-tran 0.5p 23n 0 1p
+* 1 ns of settling, then a 20 ns record of two IF cycles. The IF quadrature
+* moves with the square of the largest step (about 1.3 deg per ps^2 at tt), so
+* the step is held at 0.2 ps, which reads within 0.04 deg of 0.125 ps.
+tran 0.1p 21n 0 0.2p
 
 * PEAK VCE
 * Devices whose base cannot sink current: LNA and buffer lower pairs,
 * transconductors and quads. Cascodes sit on vcas and are left out.
 let vce_lna_p_t = v(xrx.xlna.c1p) - v(xrx.xlna.e1p)
-meas tran vce_lna_p max vce_lna_p_t from=3n to=23n
+meas tran vce_lna_p max vce_lna_p_t from=1n to=21n
 let vce_lna_n_t = v(xrx.xlna.c1n) - v(xrx.xlna.e1n)
-meas tran vce_lna_n max vce_lna_n_t from=3n to=23n
+meas tran vce_lna_n max vce_lna_n_t from=1n to=21n
 let vce_buf_p_t = v(xrx.xlobuf.casp) - v(xrx.xlobuf.tail)
-meas tran vce_buf_p max vce_buf_p_t from=3n to=23n
+meas tran vce_buf_p max vce_buf_p_t from=1n to=21n
 let vce_buf_n_t = v(xrx.xlobuf.casn) - v(xrx.xlobuf.tail)
-meas tran vce_buf_n max vce_buf_n_t from=3n to=23n
+meas tran vce_buf_n max vce_buf_n_t from=1n to=21n
 let vce_gm_ip_t = v(xrx.xmix.xcore.emip) - v(xrx.xmix.taili)
-meas tran vce_gm_ip max vce_gm_ip_t from=3n to=23n
+meas tran vce_gm_ip max vce_gm_ip_t from=1n to=21n
 let vce_gm_in_t = v(xrx.xmix.xcore.emin) - v(xrx.xmix.taili)
-meas tran vce_gm_in max vce_gm_in_t from=3n to=23n
+meas tran vce_gm_in max vce_gm_in_t from=1n to=21n
 let vce_gm_qp_t = v(xrx.xmix.xcore.emqp) - v(xrx.xmix.tailq)
-meas tran vce_gm_qp max vce_gm_qp_t from=3n to=23n
+meas tran vce_gm_qp max vce_gm_qp_t from=1n to=21n
 let vce_gm_qn_t = v(xrx.xmix.xcore.emqn) - v(xrx.xmix.tailq)
-meas tran vce_gm_qn max vce_gm_qn_t from=3n to=23n
+meas tran vce_gm_qn max vce_gm_qn_t from=1n to=21n
 let vce_quad_pp_i_t = v(ifip) - v(xrx.xmix.xcore.emip)
-meas tran vce_quad_pp_i max vce_quad_pp_i_t from=3n to=23n
+meas tran vce_quad_pp_i max vce_quad_pp_i_t from=1n to=21n
 let vce_quad_pn_i_t = v(ifip) - v(xrx.xmix.xcore.emin)
-meas tran vce_quad_pn_i max vce_quad_pn_i_t from=3n to=23n
+meas tran vce_quad_pn_i max vce_quad_pn_i_t from=1n to=21n
 let vce_quad_np_i_t = v(ifin) - v(xrx.xmix.xcore.emip)
-meas tran vce_quad_np_i max vce_quad_np_i_t from=3n to=23n
+meas tran vce_quad_np_i max vce_quad_np_i_t from=1n to=21n
 let vce_quad_nn_i_t = v(ifin) - v(xrx.xmix.xcore.emin)
-meas tran vce_quad_nn_i max vce_quad_nn_i_t from=3n to=23n
+meas tran vce_quad_nn_i max vce_quad_nn_i_t from=1n to=21n
 let vce_quad_pp_q_t = v(ifqp) - v(xrx.xmix.xcore.emqp)
-meas tran vce_quad_pp_q max vce_quad_pp_q_t from=3n to=23n
+meas tran vce_quad_pp_q max vce_quad_pp_q_t from=1n to=21n
 let vce_quad_pn_q_t = v(ifqp) - v(xrx.xmix.xcore.emqn)
-meas tran vce_quad_pn_q max vce_quad_pn_q_t from=3n to=23n
+meas tran vce_quad_pn_q max vce_quad_pn_q_t from=1n to=21n
 let vce_quad_np_q_t = v(ifqn) - v(xrx.xmix.xcore.emqp)
-meas tran vce_quad_np_q max vce_quad_np_q_t from=3n to=23n
+meas tran vce_quad_np_q max vce_quad_np_q_t from=1n to=21n
 let vce_quad_nn_q_t = v(ifqn) - v(xrx.xmix.xcore.emqn)
-meas tran vce_quad_nn_q max vce_quad_nn_q_t from=3n to=23n
+meas tran vce_quad_nn_q max vce_quad_nn_q_t from=1n to=21n
 let vce_peak = vce_lna_p
 foreach device vce_lna_n vce_buf_p vce_buf_n vce_gm_ip vce_gm_in vce_gm_qp vce_gm_qn vce_quad_pp_i vce_quad_pn_i vce_quad_np_i vce_quad_nn_i vce_quad_pp_q vce_quad_pn_q vce_quad_np_q vce_quad_nn_q
   if $device > vce_peak
@@ -103,20 +107,15 @@ end
 echo "vce_peak_v = $&vce_peak"
 
 * LO AT THE QUADS
+* The post step takes the 30 GHz fundamental, since the swing carries the
+* harmonics too.
 let lo_i = v(xrx.loip) - v(xrx.loin)
 let lo_q = v(xrx.loqp) - v(xrx.loqn)
-meas tran lo_i_max max lo_i from=3n to=23n
-meas tran lo_i_min min lo_i from=3n to=23n
-meas tran lo_q_max max lo_q from=3n to=23n
-meas tran lo_q_min min lo_q from=3n to=23n
-let lo_i_peak = (lo_i_max - lo_i_min)/2
-let lo_q_peak = (lo_q_max - lo_q_min)/2
-echo "lo_i_peak_v = $&lo_i_peak"
-echo "lo_q_peak_v = $&lo_q_peak"
+wrdata channel_lo.txt lo_i lo_q
 
 * supply power averaged over the record, so a dead operating point shows
 let supply = -1e3*(v(vcc)*vvcc#branch + v(vddd)*vvddd#branch)
-meas tran power_avg avg supply from=3n to=23n
+meas tran power_avg avg supply from=1n to=21n
 echo "power_mw = $&power_avg"
 
 let ifi = v(ifip) - v(ifin)

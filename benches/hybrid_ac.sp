@@ -101,6 +101,14 @@ let m0 = matches[0]
 let m7 = matches[7]
 let step_min = vecmin(steps)
 let step_max = vecmax(steps)
+
+* A code curve that stalls or turns back prints a ratio of 1000 in place of
+* a meaningless quotient.
+let step_ratio = 1000
+if step_min > 0
+  let step_ratio = step_max/step_min
+end
+let split_change = vecmax(splits) - vecmin(splits)
 echo "quad_deg_c0 = $&q0"
 echo "quad_deg_c4 = $&q4"
 echo "quad_deg_c7 = $&q7"
@@ -114,5 +122,7 @@ echo "port_load_q_ff = $load_q_text"
 echo "port_load_diff_ff = $load_diff_text"
 echo "step_min_deg = $&step_min"
 echo "step_max_deg = $&step_max"
+echo "step_ratio = $&step_ratio"
+echo "split_change_db = $&split_change"
 .endc
 .end

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification, the plan and its locked rows. They worked concrete cases through it by
 hand arithmetic and reported only faults they could show. A second reading of the plan
-and the specification added three cases (R1 to R3 below). The table keeps each case
+and the specification added three cases (R1 to R3 below), and the simulations of the
+channel and of the drawn mixer cores two more (R4 and R5). The table keeps each case
 with its severity, what was done about it, and the test or run that covers it now.
 
 .. list-table::
@@ -22,8 +23,9 @@ with its severity, what was done about it, and the test or run that covers it no
      - fatal
      - Antisymmetric banks: cells 1 and 3 take the trim bits, cells 2 and 4 their
        complements, so total Cs is constant and the quadrature moves to first order.
-     - ``hybrid_ac`` at codes 0, 4 and 7 at every corner (quadrature and step size), and
-       the ``trim`` bench; the calculator's ladder test with the banks is not written yet
+     - ``hybrid_ac`` at codes 0 to 7 at every corner (quadrature, step ratio held by the
+       project row ``trim_step_evenness``, split change held by ``trim_split_change``),
+       and the ``trim`` bench
    * - 2
      - The bank's off switches load the even mode beyond its 17 fF per cell.
      - fatal
@@ -69,7 +71,8 @@ with its severity, what was done about it, and the test or run that covers it no
      - serious
      - Benches keep Q 12 as specified; the 2 dB gain margin at ss_hot is checked by
        recorded crossing runs.
-     - Not run yet: the crossing runs belong to the corners work
+     - ``make crossings`` (coil Q 9 at ss_hot, Q 17 at ff_cold, slow HBTs with fast
+       passives at 125 C and 2.375 V, and the reverse), recorded in ``doc/crossings.md``
    * - 9
      - Trimming phase through the split breaks the amplitude budget.
      - serious
@@ -96,7 +99,8 @@ with its severity, what was done about it, and the test or run that covers it no
      - The project row ``vce_headroom`` holds ``channel.vce_peak_v`` to 1.4 V at every
        corner; the quad base level hangs a fixed drop below vcc, so the quads' Vce
        does not grow with supply.
-     - ``channel`` at every corner (row ``vce_headroom``)
+     - ``channel`` at every corner (row ``vce_headroom``), probing the labelled emitter
+       nets of the extracted mixer cores
    * - R3
      - The model would trim at the hot or cold corner instead of at 2.5 V and 27 C.
      - serious
@@ -104,3 +108,18 @@ with its severity, what was done about it, and the test or run that covers it no
        process corner and then evaluated with the corner's own parameters, as the
        transistor trim bench already does.
      - Not built yet: the model is on the pending list with this rule
+   * - R4
+     - The LO buffer's third harmonic reaches the hybrid's near-end (loq) port at a third
+       of the fundamental, flattens the Q quads' zero crossings, and costs the Q core
+       0.6 dB against I (0.9 dB at ff_cold). Found in the channel's LO waveforms.
+     - serious
+     - A series trap at 90 GHz on each buffer output, tank coils retuned.
+     - ``channel`` ``imbalance_db`` and the 30 GHz fundamentals ``lo_i_peak_v`` and
+       ``lo_q_peak_v`` at every corner, ``trim`` in the mismatch run
+   * - R5
+     - The kit draws one bipolar mismatch per instance whatever its Nx, so a single large
+       transconductor or tail device sets the I/Q gain match (0.57 dB over 10 samples
+       on the first drawn core, against 0.3 dB).
+     - serious
+     - Transconductors of eight Nx=1 units and tails of ten, drawn common-centroid.
+     - ``core_match`` on the extracted core over 10 samples (row ``core_gain_match``)

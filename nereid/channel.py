@@ -4,8 +4,9 @@ import sys
 from nereid import phase
 
 IF_FREQ = 100e6
-RECORD_START = 3e-9
-RECORD_STOP = 23e-9
+LO_FREQ = 30e9
+RECORD_START = 1e-9
+RECORD_STOP = 21e-9
 RF_AVAILABLE_DBM = -40.0
 SOURCE_OHM = 100.0
 
@@ -29,13 +30,29 @@ def figures(time, if_i, if_q):
     }
 
 
+def lo_figures(time, lo_i, lo_q):
+    """Peak of the 30 GHz fundamental of the differential LO at the I and Q quad bases."""
+    amplitude_i, _ = phase.tone(time, lo_i, LO_FREQ, RECORD_START, RECORD_STOP)
+    amplitude_q, _ = phase.tone(time, lo_q, LO_FREQ, RECORD_START, RECORD_STOP)
+    return {"lo_i_peak_v": amplitude_i, "lo_q_peak_v": amplitude_q}
+
+
 def measure(path):
     time, (if_i, if_q) = phase.read_columns(path, 2)
     return figures(time, if_i, if_q)
 
 
+def measure_lo(path):
+    time, (lo_i, lo_q) = phase.read_columns(path, 2)
+    return lo_figures(time, lo_i, lo_q)
+
+
+def post_figures(folder):
+    return {**measure(folder / "channel_if.txt"), **measure_lo(folder / "channel_lo.txt")}
+
+
 def main():
-    return phase.post("channel post", lambda folder: measure(folder / "channel_if.txt"))
+    return phase.post("channel post", post_figures)
 
 
 if __name__ == "__main__":

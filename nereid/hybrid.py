@@ -53,29 +53,45 @@ def coil_pair(ze, zo, cells, theta_deg, frequency):
     return (even + odd) / 2, (even - odd) / 2
 
 
-def ladder(values, cells, theta_deg, frequency, z0, centre=True, q=None):
+def line_capacitance(ze, zo, cells, theta_deg, frequency):
+    """The line's own capacitance in one cell: to ground in the even mode, and between lines."""
+    t = math.radians(theta_deg) / cells
+    w = 2 * math.pi * frequency
+    even, odd = t / (w * ze), t / (w * zo)
+    return even, (odd - even) / 2
+
+
+def ladder(values, cells, theta_deg, frequency, z0, centre=True, q=None, cs_cells=None, ce_cells=None):
     """Lossless (or Q-limited) lumped ladder of coupled coils at `frequency`.
 
     Centre loading puts the cap groups at the middle of each cell, so the coils
     run L/2, L, ..., L, L/2. End loading puts them at the cell ends (C/2, C, ...,
     C, C/2) with whole coils between. Each group holds Ce plus the line's own
     even-mode capacitance to ground, and Cs plus the line coupling between lines.
+    cs_cells and ce_cells give each cell of a centre-loaded ladder a Cs and a Ce of
+    its own (a trim bank) in place of those in values.
     """
     ze, zo, ce, cs = values
-    t = math.radians(theta_deg) / cells
     w = 2 * math.pi * frequency
     self_l, mutual = coil_pair(ze, zo, cells, theta_deg, frequency)
-    line_even = t / (w * ze)
-    line_odd = t / (w * zo)
-    shunt = line_even + ce
-    between = (line_odd - line_even) / 2 + cs
+    line_even, coupling = line_capacitance(ze, zo, cells, theta_deg, frequency)
+
+    for name, given in (("Cs", cs_cells), ("Ce", ce_cells)):
+        if given is not None and not centre:
+            raise ValueError(f"a {name} for each cell needs the centre-loaded ladder")
+        if given is not None and len(given) != cells:
+            raise ValueError(f"expected {cells} values of {name}, got {len(given)}")
+    cs_cells = [cs] * cells if cs_cells is None else list(cs_cells)
+    ce_cells = [ce] * cells if ce_cells is None else list(ce_cells)
 
     if centre:
         coils = [0.5] + [1.0] * (cells - 1) + [0.5]
-        groups = [(j, 1.0) for j in range(1, cells + 1)]
+        groups = [(j, 1.0, line_even + ce_cells[j - 1], coupling + cs_cells[j - 1])
+                  for j in range(1, cells + 1)]
     else:
         coils = [1.0] * cells
-        groups = [(j, 0.5 if j in (0, cells) else 1.0) for j in range(cells + 1)]
+        groups = [(j, 0.5 if j in (0, cells) else 1.0, line_even + ce, coupling + cs)
+                  for j in range(cells + 1)]
 
     junctions = len(coils) + 1
     y = np.zeros((2 * junctions, 2 * junctions), complex)
@@ -94,7 +110,7 @@ def ladder(values, cells, theta_deg, frequency, z0, centre=True, q=None):
                         y[node_a, node_b] += sign_a * sign_b * branch[a, b]
 
     # CAPACITOR GROUPS
-    for j, scale in groups:
+    for j, scale, shunt, between in groups:
         one, two = j, junctions + j
         y[one, one] += 1j * w * scale * shunt
         y[two, two] += 1j * w * scale * shunt

@@ -2,11 +2,10 @@ import math
 import sys
 
 from nereid import phase
+from nereid.channel import IF_FREQ, LO_FREQ
 
-IF_FREQ = 100e6
-LO_FREQ = 30e9
 RF_FREQ = 30.1e9
-RECORD_START = 3e-9
+RECORD_START = 3e-9        # the mixer_lo deck keeps 3 ns of settling
 RECORD_STOP = 23e-9
 LEVELS = ("0.2", "0.28", "0.32", "0.4")
 

@@ -1,13 +1,7 @@
 .subckt iq_mixer rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn vbase vquad vtail vcc gnd
 
 * CORES
-XCORE ifip ifin ifqp ifqn loip loin loqp loqn basep basen basep basen taili tailq gnd iq_mixer_core
-
-* IF LOADS
-XRLIP vcc ifip gnd rppd w=4u l=4.4u b=0       $ 300 ohm, 0.45 V drop at 1.5 mA
-XRLIN vcc ifin gnd rppd w=4u l=4.4u b=0       $ matches XRLIP
-XRLQP vcc ifqp gnd rppd w=4u l=4.4u b=0       $ matches XRLIP
-XRLQN vcc ifqn gnd rppd w=4u l=4.4u b=0       $ matches XRLIP
+XCORE ifip ifin ifqp ifqn loip loin loqp loqn basep basen basep basen taili tailq vcc gnd iq_mixer_core
 
 * RF COUPLING
 XCRFP basep rfp cap_cmim w=14u l=14u          $ 0.3 pF, 18 ohm at 30 GHz
@@ -24,15 +18,37 @@ XRQQP vquad loqp gnd rppd w=1u l=7.5u b=0     $ matches XRQIP
 XRQQN vquad loqn gnd rppd w=1u l=7.5u b=0     $ matches XRQIP
 
 * LO ROUTES
-XCRIP loip gnd cparasitic c=10f               $ 40 um route
-XCRIN loin gnd cparasitic c=10f               $ 40 um route
-XCRQP loqp gnd cparasitic c=10f               $ 40 um route
-XCRQN loqn gnd cparasitic c=10f               $ 40 um route
+* Only the 20 um from the hybrid to the core's edge; the tracks inside the
+* drawn core come with its extraction.
+XCRIP loip gnd cparasitic c=5f                $ 20 um route
+XCRIN loin gnd cparasitic c=5f                $ 20 um route
+XCRQP loqp gnd cparasitic c=5f                $ 20 um route
+XCRQN loqn gnd cparasitic c=5f                $ 20 um route
 
 * TAILS
-XQTI taili vtail emti gnd npn13G2 Nx=10       $ 3 mA at 0.3 mA per emitter, least quasi-saturation
-XRTI emti gnd gnd rppd w=6u l=1u b=0          $ 54 ohm, 0.2 V less the Vbe step from 100 uA to 0.3 mA per emitter
-XQTQ tailq vtail emtq gnd npn13G2 Nx=10       $ same as XQTI
-XRTQ emtq gnd gnd rppd w=6u l=1u b=0          $ same as XRTI
+* Ten Nx=1 units per tail, since the kit draws one mismatch per instance and
+* the I/Q gain match follows the two tail currents.
+XQTI_1 taili vtail emti gnd npn13G2 Nx=1      $ 3 mA in ten units at 0.3 mA each, least quasi-saturation
+XQTI_2 taili vtail emti gnd npn13G2 Nx=1
+XQTI_3 taili vtail emti gnd npn13G2 Nx=1
+XQTI_4 taili vtail emti gnd npn13G2 Nx=1
+XQTI_5 taili vtail emti gnd npn13G2 Nx=1
+XQTI_6 taili vtail emti gnd npn13G2 Nx=1
+XQTI_7 taili vtail emti gnd npn13G2 Nx=1
+XQTI_8 taili vtail emti gnd npn13G2 Nx=1
+XQTI_9 taili vtail emti gnd npn13G2 Nx=1
+XQTI_10 taili vtail emti gnd npn13G2 Nx=1
+XRTI emti gnd gnd rppd w=12u l=2.27u b=0      $ 55 ohm as before, with twice the width for matching
+XQTQ_1 tailq vtail emtq gnd npn13G2 Nx=1      $ same as XQTI_1
+XQTQ_2 tailq vtail emtq gnd npn13G2 Nx=1
+XQTQ_3 tailq vtail emtq gnd npn13G2 Nx=1
+XQTQ_4 tailq vtail emtq gnd npn13G2 Nx=1
+XQTQ_5 tailq vtail emtq gnd npn13G2 Nx=1
+XQTQ_6 tailq vtail emtq gnd npn13G2 Nx=1
+XQTQ_7 tailq vtail emtq gnd npn13G2 Nx=1
+XQTQ_8 tailq vtail emtq gnd npn13G2 Nx=1
+XQTQ_9 tailq vtail emtq gnd npn13G2 Nx=1
+XQTQ_10 tailq vtail emtq gnd npn13G2 Nx=1
+XRTQ emtq gnd gnd rppd w=12u l=2.27u b=0      $ same as XRTI
 
 .ends iq_mixer

@@ -20,12 +20,23 @@ XQ3 outn vcas casn gnd npn13G2 Nx=6           $ same density as the pair
 XQ4 outp vcas casp gnd npn13G2 Nx=6           $ matches XQ3
 
 * TUNED LOADS
-LLP vcc lpmid 0.56n                           $ resonates the collector, the route and the hybrid coupling plate
-RLP lpmid outp {2*3.14159*30e9*0.56n/12}      $ Q = 12 at 30 GHz
-LLN vcc lnmid 0.56n                           $ matches LLP
-RLN lnmid outn {2*3.14159*30e9*0.56n/12}      $ matches RLP
+LLP vcc lpmid 0.39n                           $ resonates the collector, the trap, the route and the hybrid coupling plate
+RLP lpmid outp {2*3.14159*30e9*0.39n/12}      $ Q = 12 at 30 GHz
+LLN vcc lnmid 0.39n                           $ matches LLP
+RLN lnmid outn {2*3.14159*30e9*0.39n/12}      $ matches RLP
 XRLP vcc outp gnd rppd w=4u l=5u b=0          $ 340 ohm, holds the hybrid input near 0.32 V peak at every corner
 XRLN vcc outn gnd rppd w=4u l=5u b=0          $ matches XRLP
+
+* THIRD HARMONIC TRAPS
+* The hard-switched pair's third harmonic reached the hybrid's near-end (loq)
+* port at a third of the fundamental and flattened the Q quads' zero crossings,
+* which cost the Q core 0.6 dB. A series trap at 90 GHz on each output takes it out.
+LH3P outp h3p 156p                            $ series resonance at 90 GHz with the 20 fF MIM
+RH3P h3p h3pc {2*3.14159*30e9*156p/12}        $ Q = 12 at 30 GHz
+XCH3P h3pc gnd cap_cmim w=3.64u l=3.64u       $ 20 fF, bottom plate on gnd
+LH3N outn h3n 156p                            $ matches LH3P
+RH3N h3n h3nc {2*3.14159*30e9*156p/12}        $ matches RH3P
+XCH3N h3nc gnd cap_cmim w=3.64u l=3.64u       $ matches XCH3P
 
 * TAIL
 XQT1 tail vtail emt1 gnd npn13G2 Nx=10        $ 3 mA at 0.3 mA per emitter, same cell as the mixer tails

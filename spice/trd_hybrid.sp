@@ -48,10 +48,10 @@ KAB5 LA5 LB5 0.2703                                              $ M / L
 * (9.2 fF of line and Ce of 7.9 fF). Most of it is the bank's switch nodes.
 XCEA1 a1 gnd cap_cmim w=1.16u l=1.16u                            $ 2.2 fF, what the allowance leaves
 XCEB1 b1 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA1
-XCSA1 a1 b1 cap_cmim w=5.54u l=5.54u                             $ half of 94.0 fF fixed Cs, bank and line coupling make up 112 fF
-XCSAP1 b1 gnd cparasitic c=1.07f                                 $ bottom plate on line 2
-XCSB1 b1 a1 cap_cmim w=5.54u l=5.54u                             $ same as XCSA1, facing the other way
-XCSBP1 a1 gnd cparasitic c=1.07f                                 $ bottom plate on line 1
+XCSA1 a1 b1 cap_cmim w=5.65u l=5.65u                             $ half of 97.8 fF fixed Cs, bank and line coupling make up 112 fF
+XCSAP1 b1 gnd cparasitic c=1.09f                                 $ bottom plate on line 2
+XCSB1 b1 a1 cap_cmim w=5.65u l=5.65u                             $ same as XCSA1, facing the other way
+XCSBP1 a1 gnd cparasitic c=1.09f                                 $ bottom plate on line 1
 XCTA10 a1 sa10 cap_cmim w=2.53u l=2.53u                          $ LSB, 10.0 fF gives a 2.9 fF step
 XCTAP10 sa10 gnd cparasitic c=0.51f                              $ bottom plate on the switch node
 XCTB10 b1 sb10 cap_cmim w=2.53u l=2.53u                          $ same as XCTA10, so both lines see the same load
@@ -78,14 +78,15 @@ XRTA12 t2n sa12 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, off 
 XRTB12 t2n sb12 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA12
 
 * CELL 2
-* Cells 2 and 4 carry 7.6 fF more fixed Cs than cells 1 and 3. That sets the middle
-* of the trim range between the ss_hot and ff_cold quadrature.
+* Every cell carries the same fixed Cs. With the extracted mixer cores that puts
+* the trim range's middle between the ss_hot and ff_cold quadrature, allowing for
+* the range reaching further down than up.
 XCEA2 a2 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA1
 XCEB2 b2 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA2
-XCSA2 a2 b2 cap_cmim w=5.77u l=5.77u                             $ half of 101.6 fF fixed Cs, bank and line coupling make up 112 fF
-XCSAP2 b2 gnd cparasitic c=1.11f                                 $ bottom plate on line 2
-XCSB2 b2 a2 cap_cmim w=5.77u l=5.77u                             $ same as XCSA2, facing the other way
-XCSBP2 a2 gnd cparasitic c=1.11f                                 $ bottom plate on line 1
+XCSA2 a2 b2 cap_cmim w=5.65u l=5.65u                             $ half of 97.8 fF fixed Cs, bank and line coupling make up 112 fF
+XCSAP2 b2 gnd cparasitic c=1.09f                                 $ bottom plate on line 2
+XCSB2 b2 a2 cap_cmim w=5.65u l=5.65u                             $ same as XCSA2, facing the other way
+XCSBP2 a2 gnd cparasitic c=1.09f                                 $ bottom plate on line 1
 * The bits of cells 2 and 4 take the complements, so the total Cs holds and
 * the code moves the quadrature to first order.
 XCTA20 a2 sa20 cap_cmim w=2.53u l=2.53u                          $ same as XCTA10
@@ -116,10 +117,10 @@ XRTB22 t2p sb22 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB1
 * CELL 3
 XCEA3 a3 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA1
 XCEB3 b3 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA3
-XCSA3 a3 b3 cap_cmim w=5.54u l=5.54u                             $ half of 94.0 fF fixed Cs, bank and line coupling make up 112 fF
-XCSAP3 b3 gnd cparasitic c=1.07f                                 $ bottom plate on line 2
-XCSB3 b3 a3 cap_cmim w=5.54u l=5.54u                             $ same as XCSA3, facing the other way
-XCSBP3 a3 gnd cparasitic c=1.07f                                 $ bottom plate on line 1
+XCSA3 a3 b3 cap_cmim w=5.65u l=5.65u                             $ half of 97.8 fF fixed Cs, bank and line coupling make up 112 fF
+XCSAP3 b3 gnd cparasitic c=1.09f                                 $ bottom plate on line 2
+XCSB3 b3 a3 cap_cmim w=5.65u l=5.65u                             $ same as XCSA3, facing the other way
+XCSBP3 a3 gnd cparasitic c=1.09f                                 $ bottom plate on line 1
 XCTA30 a3 sa30 cap_cmim w=2.53u l=2.53u                          $ same as XCTA10
 XCTAP30 sa30 gnd cparasitic c=0.51f                              $ same as XCTAP10
 XCTB30 b3 sb30 cap_cmim w=2.53u l=2.53u                          $ same as XCTB10
@@ -148,10 +149,10 @@ XRTB32 t2n sb32 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB1
 * CELL 4
 XCEA4 a4 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA1
 XCEB4 b4 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA4
-XCSA4 a4 b4 cap_cmim w=5.77u l=5.77u                             $ half of 101.6 fF fixed Cs, bank and line coupling make up 112 fF
-XCSAP4 b4 gnd cparasitic c=1.11f                                 $ bottom plate on line 2
-XCSB4 b4 a4 cap_cmim w=5.77u l=5.77u                             $ same as XCSA4, facing the other way
-XCSBP4 a4 gnd cparasitic c=1.11f                                 $ bottom plate on line 1
+XCSA4 a4 b4 cap_cmim w=5.65u l=5.65u                             $ half of 97.8 fF fixed Cs, bank and line coupling make up 112 fF
+XCSAP4 b4 gnd cparasitic c=1.09f                                 $ bottom plate on line 2
+XCSB4 b4 a4 cap_cmim w=5.65u l=5.65u                             $ same as XCSA4, facing the other way
+XCSBP4 a4 gnd cparasitic c=1.09f                                 $ bottom plate on line 1
 XCTA40 a4 sa40 cap_cmim w=2.53u l=2.53u                          $ same as XCTA10
 XCTAP40 sa40 gnd cparasitic c=0.51f                              $ same as XCTAP10
 XCTB40 b4 sb40 cap_cmim w=2.53u l=2.53u                          $ same as XCTB10

@@ -56,11 +56,66 @@ def test_post_fails_on_missing_and_truncated_records(tmp_path):
     assert run.returncode != 0 and "cover" in run.stderr
 
 
-def test_post_prints_figures(tmp_path):
+def lo_record(amplitude_i, amplitude_q, third, step=0.5e-12):
+    """Differential LO at both quads: the fundamental plus a 3rd harmonic of relative size third."""
+    time = np.arange(0, 23e-9 + step / 2, step)
+    angle = 2 * math.pi * channel.LO_FREQ * time
+    lo_i = amplitude_i * (np.cos(angle) + third * np.cos(3 * angle))
+    lo_q = amplitude_q * (np.sin(angle) - third * np.sin(3 * angle + 0.7))
+    return time, lo_i, lo_q
+
+
+def write_records(folder, lo=None):
     time, if_i, if_q = outputs(0.05, 0.05, 90.0)
-    np.savetxt(tmp_path / "channel_if.txt", np.column_stack([time, if_i, time, if_q]))
-    run = subprocess.run([sys.executable, "-m", "nereid.channel"], cwd=ROOT,
-                         env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
-                         capture_output=True, text=True)
+    np.savetxt(folder / "channel_if.txt", np.column_stack([time, if_i, time, if_q]))
+    time, lo_i, lo_q = lo if lo is not None else lo_record(0.42, 0.51, 0.0)
+    np.savetxt(folder / "channel_lo.txt", np.column_stack([time, lo_i, time, lo_q]))
+
+
+def post(folder):
+    return subprocess.run([sys.executable, "-m", "nereid.channel"], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": ""},
+                          capture_output=True, text=True)
+
+
+def test_lo_level_is_the_fundamental():
+    time, lo_i, lo_q = lo_record(0.42, 0.51, 0.5)
+    result = channel.lo_figures(time, lo_i, lo_q)
+    assert result["lo_i_peak_v"] == pytest.approx(0.42, rel=2e-3)
+    assert result["lo_q_peak_v"] == pytest.approx(0.51, rel=2e-3)
+
+    # half the swing would read the harmonics too
+    assert (lo_i.max() - lo_i.min()) / 2 > 1.2 * 0.42
+
+
+def test_post_prints_figures(tmp_path):
+    write_records(tmp_path)
+    run = post(tmp_path)
     assert run.returncode == 0, run.stderr
-    assert "quadrature_deg = 90.0" in run.stdout
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["quadrature_deg"]) == pytest.approx(90.0, abs=0.05)
+    assert float(printed["lo_i_peak_v"]) == pytest.approx(0.42, rel=2e-3)
+    assert float(printed["lo_q_peak_v"]) == pytest.approx(0.51, rel=2e-3)
+
+
+def test_post_fails_on_missing_and_garbled_lo_records(tmp_path):
+    write_records(tmp_path)
+    (tmp_path / "channel_lo.txt").unlink()
+    run = post(tmp_path)
+    assert run.returncode != 0 and "channel_lo.txt" in run.stderr
+
+    time, lo_i, lo_q = lo_record(0.42, 0.51, 0.5)
+    np.savetxt(tmp_path / "channel_lo.txt", np.column_stack([time, lo_i, lo_q]))
+    run = post(tmp_path)
+    assert run.returncode != 0 and "columns" in run.stderr
+
+    lo_q = lo_q.copy()
+    lo_q[1000] = np.nan
+    write_records(tmp_path, (time, lo_i, lo_q))
+    run = post(tmp_path)
+    assert run.returncode != 0 and "non-finite" in run.stderr
+
+    keep = time < 12e-9
+    write_records(tmp_path, (time[keep], lo_i[keep], lo_q[keep]))
+    run = post(tmp_path)
+    assert run.returncode != 0 and "cover" in run.stderr

@@ -1,0 +1,62 @@
+core_match: gain difference of the I and Q mixer cores under equal drive
+
+.include $ROOT/spice/bias_tree.sp
+.include $ROOT/spice/iq_mixer.sp
+
+.param lo=0.32
+.param lo_emf={lo*1.17}   $ the pin load takes about 15% of the EMF
+.param rf=10m            $ about the LNA output for -40 dBm in
+
+* SUPPLY AND BIAS
+VCC vcc 0 {vdd}
+IREF vcc iref 100u
+XBIAS iref vtail vbase vcas vquad vcc 0 bias_tree
+
+* MIXER
+XMIX rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn vbase vquad vtail vcc 0 iq_mixer
+CIFIP ifip 0 0.5p
+CIFIN ifin 0 0.5p
+CIFQP ifqp 0 0.5p
+CIFQN ifqn 0 0.5p
+
+* RF SOURCE
+VRFP rfsp 0 sin(0 {rf/2} 30.1G)
+VRFN rfsn 0 sin(0 {-rf/2} 30.1G)
+RRFP rfsp rfp 50
+RRFN rfsn rfn 50
+
+* LO SOURCES
+* Both cores get the same LO level through the same 50 ohm and 0.5 pF MIM,
+* so any gain difference is the cores' own. The Q phases start three
+* quarters of a cycle late, so they lead by 90 deg and start at zero.
+VLIP lsip 0 sin(0 {lo_emf/2} 30G)
+VLIN lsin 0 sin(0 {-lo_emf/2} 30G)
+VLQP lsqp 0 sin(0 {lo_emf/2} 30G 25p)
+VLQN lsqn 0 sin(0 {-lo_emf/2} 30G 25p)
+RLIP lsip lcip 50
+RLIN lsin lcin 50
+RLQP lsqp lcqp 50
+RLQN lsqn lcqn 50
+XCLIP loip lcip cap_cmim w=18.2u l=18.2u
+XCLIN loin lcin cap_cmim w=18.2u l=18.2u
+XCLQP loqp lcqp cap_cmim w=18.2u l=18.2u
+XCLQN loqn lcqn cap_cmim w=18.2u l=18.2u
+XCBIP loip 0 cparasitic c=4.8f
+XCBIN loin 0 cparasitic c=4.8f
+XCBQP loqp 0 cparasitic c=4.8f
+XCBQN loqn 0 cparasitic c=4.8f
+
+.control
+set num_threads=1
+save ifip ifin ifqp ifqn loip loin xmix.basep xmix.basen
+tran 1p 23n 3n 1p
+
+* RECORD
+let vif_i = v(ifip) - v(ifin)
+let vif_q = v(ifqp) - v(ifqn)
+let vlo = v(loip) - v(loin)
+let vrf = v(xmix.basep) - v(xmix.basen)
+wrdata core_match vif_i vif_q vlo vrf
+.endc
+
+.end

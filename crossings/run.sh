@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# Usage: [BENCHES="..."] crossings/run.sh [JOBS]. Logs go to build/crossings/CASE.log.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+jobs=${1:-2}
+benches="${BENCHES:-lna_sp lna_noise hybrid_ac mixer_lo channel}"
+out=build/crossings
+mkdir -p "$out"
+
+# CORNERS OUTSIDE THE SIGN-OFF SET
+for corner in ss_cold_high ff_hot_low hbt_wcs_passive_bcs hbt_bcs_passive_wcs; do
+  echo "== $corner"
+  signoff sim crossings/nereid_crossings.toml $benches --corner "$corner" -j "$jobs" \
+    --out "$out/$corner" 2>&1 | tee "$out/$corner.log"
+done
+
+# COIL Q
+# Every bare R element in spice/ is the series loss of a coil model, so the
+# copy scales each one by 12/Q.
+for case in 9:ss_hot 17:ff_cold; do
+  q=${case%%:*}
+  corner=${case##*:}
+  copy="$out/coil_q$q"
+  rm -rf "$copy"
+  mkdir -p "$copy"
+  cp -r signoff spice benches nereid "$copy"/
+  for file in "$copy"/spice/*.sp; do
+    awk -v q="$q" '/^[Rr][^ ]* / { gsub(/[{}]/, "", $4); $4 = "{(" $4 ")*12/" q "}" } { print }' "$file" > "$file.new"
+    mv "$file.new" "$file"
+  done
+  echo "== coil Q $q at $corner"
+  (cd "$copy" && signoff sim signoff/nereid.toml $benches --corner "$corner" -j "$jobs" --out run) \
+    2>&1 | tee "$out/coil_q$q.log"
+done

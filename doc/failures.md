@@ -39,4 +39,17 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 ## Mixer LO slope
 
-- **Slope at the weakest bench drive over 0.25 dB per dB at ss_hot.** Raising vbase by 0.1 V lowered the transconductors' Vce and moved the slope between 0.2 and 0.28 V of LO from 0.229 to 0.264 dB per dB at ss_hot. Between 0.32 and 0.4 V, the range the channel delivers, it is 0.068. Not fixed yet: the row stays open until the quads are resized.
+- **Slope at the weakest bench drive over 0.25 dB per dB at ss_hot.** Raising vbase by 0.1 V lowered the transconductors' Vce and moved the slope between 0.2 and 0.28 V of LO from 0.229 to 0.264 dB per dB at ss_hot. Fix: quads of Nx=3. At ss_hot `mixer_lo` read 0.50 dB per dB with Nx=1, 0.264 with Nx=2, 0.211 with Nx=3 and 0.194 with Nx=4. Nx=3 was taken, since Nx=4 loads the LO ports with a third more capacitance for 0.02 dB per dB.
+
+## I/Q amplitude imbalance
+
+- **Q gain 0.66 dB below I at tt (0.92 dB at ff_cold).** The fundamentals at the I and Q quads differed by only 0.1 dB (373 and 369 mV), and the mixer's gain is flat within 0.1 dB from 0.3 to 0.7 V of sine drive, so neither the split nor the level was the cause. The LO buffer's hard-switched pair puts out a third harmonic, and the hybrid passes it to the near-end (loq) port at 113 mV against 42 mV at loi. In phase with the fundamental, it flattens the Q quads' zero crossings and slows their switching. Fix: a series trap at 90 GHz (156 pH and 20 fF) on each buffer output, with the tank coils retuned from 0.56 to 0.39 nH. The third harmonic at loq fell to 12 mV and the imbalance at tt to 0.05 dB.
+
+## Mixer core layout
+
+- **Metal2 minimum area at the ground via stacks (M2.d).** A single via left a 0.084 um² Metal2 pad. Fix: stacks of two cuts.
+- **Unequal IF and tail loads.** Tracks at the edge of a band read 20.8 fF against 28 fF in the middle, and taili and tailq read 24.4 and 21.1 fF, because their neighbours differed. Fix: a ground shield on both sides of every track.
+- **LO nets at 25 fF.** With the shields 0.4 um away, each LO net carried 25 fF. Fix: shields 1.0 um away and 0.3 um tracks, which gives 14 fF.
+- **Core gain match missed under mismatch.** The first layout, with one Nx=4 instance for each transconductor and one Nx=10 instance for each tail, read 0.57 dB of I/Q gain difference at worst over the 10 samples against 0.3 dB. The kit draws one bipolar mismatch per instance whatever its Nx, and +10 % of area on one transconductor moved its core's gain by 0.12 dB (0.11 dB for a tail, 0.002 dB for a quad). Fix: each transconductor is eight Nx=1 units and each tail ten Nx=1 units over a resistor of twice the width, drawn as a common-centroid array. The worst sample then read 0.13 dB on the extracted core.
+- **Stacked rows of different devices coupled rfip to rfin.** The first unit array put the partner device in the upper row of each column, so their base wires ran side by side (12.8 fF between rfip and rfin, 37.5 fF on each RF net). Fix: one device to a column, whose two units share their wires. The RF nets dropped to 22 fF and rfip to rfin to 0.35 fF.
+- **Unequal base-to-collector coupling of the I and Q units.** Each column's base wire ran 2.2 um from the next column's collector wire, and through the pattern the I units picked up coupling of one polarity and the Q units of the other (0.024 dB of offset without mismatch). Fix: grounded Metal2 walls on the shared ring sides, which leave 0.01 dB.
