@@ -7,11 +7,15 @@ benches="${BENCHES:-lna_sp lna_noise hybrid_ac mixer_lo channel}"
 out=build/crossings
 mkdir -p "$out"
 
+# A missed row makes signoff sim exit non-zero. Every case still runs, and
+# the script fails at the end.
+status=0
+
 # CORNERS OUTSIDE THE SIGN-OFF SET
 for corner in ss_cold_high ff_hot_low hbt_wcs_passive_bcs hbt_bcs_passive_wcs; do
   echo "== $corner"
   signoff sim crossings/nereid_crossings.toml $benches --corner "$corner" -j "$jobs" \
-    --out "$out/$corner" 2>&1 | tee "$out/$corner.log"
+    --out "$out/$corner" 2>&1 | tee "$out/$corner.log" || status=1
 done
 
 # COIL Q
@@ -24,11 +28,14 @@ for case in 9:ss_hot 17:ff_cold; do
   rm -rf "$copy"
   mkdir -p "$copy"
   cp -r signoff spice benches nereid "$copy"/
+  mkdir -p "$copy/build/gds"
+  cp build/gds/iq_mixer_core.gds "$copy/build/gds/"
   for file in "$copy"/spice/*.sp; do
     awk -v q="$q" '/^[Rr][^ ]* / { gsub(/[{}]/, "", $4); $4 = "{(" $4 ")*12/" q "}" } { print }' "$file" > "$file.new"
     mv "$file.new" "$file"
   done
   echo "== coil Q $q at $corner"
   (cd "$copy" && signoff sim signoff/nereid.toml $benches --corner "$corner" -j "$jobs" --out run) \
-    2>&1 | tee "$out/coil_q$q.log"
+    2>&1 | tee "$out/coil_q$q.log" || status=1
 done
+exit $status

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from nereid import channel, phase
@@ -13,6 +14,11 @@ LAST_STEP = 2 * (CODES - 1)     # half steps from A = B = 0 to A = B = 7
 NOMINAL_VDD = 2.5
 NOMINAL_VDDD = 1.2
 NOMINAL_TEMP = 27
+
+# The search only ranks codes. At a 1 ps largest step the quadrature reads
+# about 0.1 deg high at every code alike, a tenth of a code step, for 10 %
+# less CPU; the held run keeps the bench's own step.
+SEARCH_TRAN = "tran 0.5p {stop} 0 1p"
 
 
 class TrimError(RuntimeError):
@@ -95,7 +101,7 @@ def nominal_header(text):
     return "\n".join(lines) + "\n"
 
 
-def channel_deck(header, netlist, code_a, code_b):
+def channel_deck(header, netlist, code_a, code_b, search=False):
     """The channel bench with its includes made absolute and the codes set."""
     body = (ROOT / "benches" / "channel.sp").read_text()
     body = body.replace("$ROOT", str(ROOT))
@@ -103,6 +109,11 @@ def channel_deck(header, netlist, code_a, code_b):
                           f".param code_a={code_a} code_b={code_b}", body, flags=re.M)
     if count != 1:
         raise TrimError("channel bench has no code parameter line")
+    if search:
+        body, count = re.subn(r"^tran \S+ (\S+) 0 \S+$",
+                              lambda line: SEARCH_TRAN.format(stop=line.group(1)), body, flags=re.M)
+        if count != 1:
+            raise TrimError("channel bench has no single transient line")
     title, rest = body.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
@@ -114,10 +125,10 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run_channel(folder, header, netlist, code_a, code_b):
+def run_channel(folder, header, netlist, code_a, code_b, search=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "channel.sp").write_text(channel_deck(header, netlist, code_a, code_b))
+    (folder / "channel.sp").write_text(channel_deck(header, netlist, code_a, code_b, search))
     result = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=folder,
                             capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
@@ -144,14 +155,24 @@ def main():
     nominal = folder / "nominal_header.spice"
     nominal.write_text(nominal_header(header.read_text()))
 
-    def measure(code_a, code_b):
-        figures = run_channel(folder / f"search_{code_a}{code_b}", nominal, netlist, code_a, code_b)
+    def run_search(code_a, code_b):
+        figures = run_channel(folder / f"search_{code_a}{code_b}", nominal, netlist,
+                              code_a, code_b, search=True)
         print(f"search A={code_a} B={code_b}: quadrature {figures['quadrature_deg']:.3f} deg",
               file=sys.stderr)
         return figures["quadrature_deg"] - 90.0
 
+    # The two end codes do not depend on each other, so they run side by side.
     try:
-        (code_a, code_b), _, _ = search(measure)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            ends = {pair(step): pool.submit(run_search, *pair(step)) for step in (0, LAST_STEP)}
+
+            def measure(code_a, code_b):
+                if (code_a, code_b) in ends:
+                    return ends[(code_a, code_b)].result()
+                return run_search(code_a, code_b)
+
+            (code_a, code_b), _, _ = search(measure)
         held = run_channel(folder / "held", header, netlist, code_a, code_b)
     except (TrimError, phase.RecordError) as error:
         print(f"trim: {error}", file=sys.stderr)

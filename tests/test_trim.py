@@ -98,3 +98,53 @@ def test_nominal_header_drops_mismatch_and_moves_conditions():
     assert ".lib /kit/cornerRES.lib res_wcs\n" in text
     assert ".temp 27\n" in text and ".param vdd=2.5\n" in text and ".param vddd=1.2\n" in text
     assert "125" not in text and "2.375" not in text
+
+
+# SEARCH DECKS
+
+def transient(deck):
+    lines = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(lines) == 1
+    return lines[0].split()
+
+
+def test_search_runs_take_the_coarse_step_and_the_held_run_the_bench_step():
+    held = transient(trim.channel_deck("header.spice", "netlist.spice", 5, 4))
+    search = transient(trim.channel_deck("header.spice", "netlist.spice", 5, 4, search=True))
+    assert search[4] == "1p" and held[4] != "1p"
+    assert search[2] == held[2]              # same stop time, so the same record
+    assert search[3] == held[3] == "0"
+
+
+def test_search_deck_needs_one_transient_line(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "channel.sp").write_text(
+        "title\n.param code_a=4 code_b=4\n.control\ntran 0.1p 21n 0 0.2p\ntran 0.1p 21n 0 0.2p\n.endc\n")
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    assert len(trim.channel_deck("h", "n", 1, 1).splitlines()) == 8
+    with pytest.raises(trim.TrimError):
+        trim.channel_deck("h", "n", 1, 1, search=True)
+
+
+def test_main_runs_the_search_then_holds_the_pair(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 125\n.param vdd=2.375\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    curve = [-4.0, -2.9, -1.6, -0.4, 0.9, 2.0, 3.2, 4.5]
+    calls = []
+
+    def fake_run(folder, used_header, netlist, code_a, code_b, search=False):
+        calls.append((folder.name, code_a, code_b, search, used_header.name))
+        error = (curve[code_a] + curve[code_b]) / 2
+        return {"quadrature_deg": 90.0 + error, "phase_error_deg": abs(error), "imbalance_db": 0.2}
+    monkeypatch.setattr(trim, "run_channel", fake_run)
+
+    assert trim.main() == 0
+    printed = capsys.readouterr().out
+    assert "code_a = 4" in printed and "code_b = 3" in printed     # 0.25 deg against -0.4 at (3, 3)
+    searches = [call for call in calls if call[0].startswith("search")]
+    assert {call[1:3] for call in searches[:2]} == {(0, 0), (7, 7)}
+    assert all(call[3] and call[4] == "nominal_header.spice" for call in searches)
+    assert calls[-1] == ("held", 4, 3, False, "header.spice")

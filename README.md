@@ -2,6 +2,8 @@
 
 nereid-mix is a 30 GHz I/Q downconversion channel on IHP SG13G2 for a Ka-band radar sensor. A differential cascode LNA drives two double-balanced Gilbert mixers. The LO is buffered by a cascoded differential pair, and each side of the buffer drives a four-cell trans-directional (TRD) coupled-line hybrid. Hybrid A on LO+ gives 0 and 90 degrees, hybrid B on LO- gives 180 and 270 degrees, so the quadrature is set by passive hybrids and not by a coupled oscillator. A 3-bit capacitor bank on every Cs of each hybrid trims the residual phase error. The channel runs from 2.5 V and draws its bias from one 100 uA reference current.
 
+The LO buffer carries a series trap at 90 GHz on each output, because its third harmonic otherwise reaches the hybrids' near-end (loq) ports and slows the Q quads' switching. The I and Q mixer cores are drawn together as one common-centroid array from the kit's npn13G2 and rppd cells, and every bench simulates their extraction. Each transconductor is eight Nx=1 units and each tail ten, because the kit draws one mismatch per device instance whatever its size.
+
 ```
  rfp,rfn ──► lna ──────────────┬──────────────► iq_mixer (I core) ──► ifip,ifin
                                └──────────────► iq_mixer (Q core) ──► ifqp,ifqn
@@ -15,50 +17,48 @@ The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits 
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice, printed by `signoff run signoff/nereid.toml` (configuration `nereid`, kind models) in a run of `.ci/run` on a fresh clone. The circuits and benches have not changed since that run. No block is drawn yet and the model is not built, so nothing here is extracted or from the model.
+The mixer cores are drawn and extracted, and every figure below comes from simulations of the extracted cores with the rest of the channel as schematics. No figure comes from the model, which is not built yet. The runs are named in the last column:
 
-At the typical corner (2.5 V, 27 C, reset code 4 on both hybrids):
+- run A is `.ci/run` in a fresh clone of commit 5c28e26. It was stopped after its channel runs and the layout's sign-off, before its trim benches finished, because the session's time ran out. Its circuits and benches are those of the current commit, which changes only the trim search (below).
+- run B is `signoff sim signoff/nereid.toml lna_sp lna_noise hybrid_ac --corner tt,ss_hot,ss_cold,ff_cold` on the current commit.
+- run C is `signoff sim signoff/nereid.toml mixer_lo --corner ss_hot,tt` on the current commit.
 
-| Figure | Value at tt | Limit | Bench |
-|---|---|---|---|
-| Quadrature, Q lag behind I | 89.89 deg | 45 to 135 deg | `channel` |
-| Phase error before trim | 0.11 deg | reported only | `channel` |
-| Conversion gain, I / Q | 29.3 / 28.7 dB | at least 14 dB | `channel` |
-| I/Q amplitude imbalance | 0.64 dB | reported only before trim | `channel` |
-| Supply power | 62.5 mW | at most 82 mW | `channel` |
-| Peak Vce, devices whose base cannot sink | 1.09 V | at most 1.4 V (project row) | `channel` |
-| LO at the I / Q quads, peak differential | 0.42 / 0.51 V | at least 0.32 V (plan) | `channel` |
-| Phase error after trim, code (A, B) = (4, 4) | 0.11 deg | at most 3 deg (1.5 deg stretch) | `trim` |
-| Amplitude imbalance after trim | 0.64 dB | at most 1 dB | `trim` |
-| LNA input S11, differential 100 ohm | -43.1 dB | at most -10 dB | `lna_sp` |
-| LNA stability factor mu, 1 to 100 GHz | 1.17 | above 1 | `lna_sp` |
-| LNA noise figure at 30 GHz | 2.71 dB | at most 6 dB | `lna_noise` |
-| Hybrid quadrature at codes 0 / 4 / 7 | 86.5 / 91.7 / 95.2 deg | no limit | `hybrid_ac` |
-| Difference of the I and Q LO port loads | 0 fF | at most 1 fF (project row) | `hybrid_ac` |
-| Mixer IF gain at 0.32 V of LO, slope at 0.2 V | 16.3 dB, 0.14 dB/dB | at most 0.25 dB/dB (project row) | `mixer_lo` |
+At the reset code 4 on both hybrids:
 
-Over the corners:
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
+|---|---|---|---|---|---|---|
+| Quadrature, Q lag behind I | 90.18 deg | 94.42 deg | 92.20 deg | 86.12 deg | 45 to 135 deg | A |
+| Conversion gain, I / Q | 27.35 / 27.17 dB | 21.24 / 21.06 dB | 28.91 / 28.68 dB | 30.98 / 30.94 dB | at least 14 dB | A |
+| I/Q amplitude imbalance | 0.18 dB | 0.18 dB | 0.23 dB | 0.05 dB | reported only before trim | A |
+| LO fundamental at the I / Q quads | 0.359 / 0.357 V | 0.338 / 0.327 V | 0.396 / 0.387 V | 0.341 / 0.336 V | at least 0.32 V (plan) | A |
+| Supply power | 62.4 mW | 54.7 mW | 60.7 mW | 65.9 mW | at most 82 mW at tt | A |
+| Peak Vce, devices whose base cannot sink | 1.03 V | 1.00 V | 1.12 V | 1.09 V | at most 1.4 V (project row) | A |
+| LNA input S11, differential 100 ohm | -42.7 dB | -16.8 dB | -25.6 dB | -16.0 dB | at most -10 dB | B |
+| LNA noise figure at 30 GHz | 2.71 dB | 4.24 dB | 2.45 dB | 1.81 dB | at most 6 dB | B |
+| LNA stability factor mu, 1 to 100 GHz | 1.166 | 1.166 | 1.167 | 1.166 | above 1 | B |
+| Hybrid quadrature at codes 0 / 4 / 7 | 88.5 / 93.8 / 97.4 deg | 91.6 / 98.0 / 101.8 deg | 91.3 / 97.8 / 101.9 deg | 84.9 / 89.2 / 92.4 deg | no limit | B |
+| Largest over smallest code step | 1.20 | 1.42 | 1.37 | 1.09 | at most 1.2 (project row) | B |
+| Split change over the codes | 0.19 dB | 0.44 dB | 0.40 dB | 0.09 dB | at most 0.25 dB (project row) | B |
+| Difference of the I and Q LO port loads | 0.072 fF | 0.072 fF | 0.072 fF | 0.071 fF | at most 1 fF (project row) | B |
+| Mixer IF gain slope, 0.2 to 0.28 V of LO | 0.160 dB/dB | 0.297 dB/dB | | | at most 0.25 dB/dB (project row) | C |
 
-| Corner | Quadrature at code 4 | Gain I / Q | Trim code (A, B) | Phase error after trim | Imbalance after trim | NF | S11 | Peak Vce |
-|---|---|---|---|---|---|---|---|---|
-| tt | 89.89 deg | 29.3 / 28.7 dB | (4, 4) | 0.11 deg | 0.64 dB | 2.71 dB | -43.1 dB | 1.09 V |
-| ss_hot | 91.43 deg | 24.6 / 24.2 dB | (4, 3) | 0.49 deg | 0.41 dB | 4.24 dB | -16.9 dB | 1.06 V |
-| ss_cold | 91.21 deg | 31.3 / 30.9 dB | (4, 3) | 0.01 deg | 0.43 dB | 2.44 dB | -25.8 dB | 1.19 V |
-| ff_cold | 85.75 deg | 32.2 / 31.4 dB | (6, 5) | 0.58 deg | 0.92 dB | 1.82 dB | -16.0 dB | 1.15 V |
+The hybrid's quadrature is taken at the quad bases in AC, so it reads 3 to 5 deg above the channel's IF quadrature, which includes the switching of the quads.
 
-In the mismatch run (10 fixed-seed samples at tt, code chosen without mismatch and held), the phase error after trim is 0.05 to 1.07 deg and the imbalance 0.01 to 0.73 dB.
+The drawn core alone, in `core_match` with equal LO on both cores, differs by 0.001 to 0.13 dB between its I and Q gains over the 10 mismatch samples at tt, against 0.3 dB (run A, SIGNOFF PASS for `iq_mixer_core`, with DRC clean and LVS matched).
 
-Rows that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons. The one transistor-level miss is the project's own mixer LO slope row at ss_hot (0.264 dB/dB between 0.2 and 0.28 V of LO, against 0.25).
+No trim figure is recorded on this netlist yet. The search runs of run A read 84.0 deg at tt, 84.3 deg at ss and 82.1 deg at ff at A = B = 0 (2.5 V, 27 C). Code 4 at the four corners lies between 86.1 and 94.4 deg, inside the span that the hybrid gives from code 0 to code 7 at each corner.
+
+Rows that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons. On the transistors these are the mixer's LO slope at ss_hot on the extracted cores and the trim bank's step evenness and split change at ss_hot and ss_cold.
 
 ## Use
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine these two commands do all the set-up (numpy and pytest from PyPI) and then run:
 
 ```
 make typ       # the whole channel at typical, with its figures
-make check     # the test command: pytest, then signoff run on every configuration in signoff/
+make check     # the test command: pytest, the layout, then signoff run on every configuration in signoff/
 ```
 
 Other targets:
@@ -68,6 +68,8 @@ Other targets:
 | `make hybrid N=4 K=-3 THETA=66 F=30e9 Z0=50` | Ze, Zo, Ce and Cs from the TRD coupler's even- and odd-mode equations |
 | `make trim CORNER=ss` | the production trim search for a process corner (tt, ss, ff), printing the chosen codes |
 | `make cputime` | CPU time of one channel run and one trim bench at tt, ss_hot and ff_cold (a benchmark, not a test) |
+| `make layout` | draws the mixer cores (`build/gds/iq_mixer_core.gds`) and their picture `doc/iq_mixer_core.png` |
+| `make crossings` | the crossing runs outside CI (`JOBS=2`, `BENCHES="..."` to narrow them), logs in `build/crossings` |
 | `make lock` | compares the project's copy of the locked limits with the shared lock |
 
 ## Ports
@@ -85,33 +87,57 @@ Other targets:
 
 ## Trim procedure
 
-The code is chosen for each process corner at 2.5 V and 27 C without mismatch, then held at the corner's own supply and temperature and in every mismatch sample. The search measures A = B = 0 and A = B = 7, interpolates the half step (a pair with A and B one code apart) nearest the zero of the quadrature error, and measures it. The crossing of the three measured points then picks the pair, so the half step follows the sign of the residual even on a bowed code curve. That is at most three search runs and one held run at the corner's conditions, whose phase error and imbalance are the trim bench's figures.
+The code is chosen for each process corner at 2.5 V and 27 C without mismatch, then held at the corner's own supply and temperature and in every mismatch sample. The search measures A = B = 0 and A = B = 7, interpolates the half step (a pair with A and B one code apart) nearest the zero of the quadrature error, and measures it. The crossing of the three measured points then picks the pair, so the half step follows the sign of the residual even on a bowed code curve. That is at most three search runs, the two end codes side by side and all three at a 1 ps step, and one held run at the corner's conditions at the bench's own step, whose phase error and imbalance are the trim bench's figures.
 
 ## Simulation notes
 
-- The channel transient runs 3 ns of settling and a 20 ns record, which holds exactly two IF cycles. The phase meter resamples each IF output onto a fine uniform grid, applies a Hann window over whole IF cycles and takes phase and amplitude from the 100 MHz bin. A record that is not whole cycles, shorter than two, or garbled is refused.
-- `reltol=1e-4` is needed for the quadrature. At the default `reltol=1e-3` the channel read 90.59 deg at tt where `reltol=1e-4` and `1e-5` read 89.53 and 89.41 deg (an earlier netlist, before the LO buffer's wire loads). Halving the largest step to 0.5 ps at `reltol=1e-4` moved it by under 0.01 deg.
-- Every coil is a lumped model with Q 12 at 30 GHz, since the kit has no inductor model.
+- The channel transient runs 1 ns of settling and a 20 ns record, which holds exactly two IF cycles. The trim bits are static levels through 1 kohm, as the register holds them, so the operating point already has the banks in their final state. The phase meter resamples each IF output onto a fine uniform grid, applies a Hann window over whole IF cycles and takes phase and amplitude from the 100 MHz bin. A record that is not whole cycles, shorter than two, or garbled is refused. The LO level at the quads is the 30 GHz fundamental from the same meter.
+- `reltol=1e-4` is needed for the quadrature. At the default `reltol=1e-3` the channel read 90.59 deg at tt where `reltol=1e-4` and `1e-5` read 89.53 and 89.41 deg (an earlier netlist).
+- The IF quadrature moves with the square of the largest time step, about 1.3 deg per ps² at tt. The channel bench holds the step at 0.2 ps, which reads within 0.04 deg of a 0.125 ps run, where the earlier 1 ps step read 0.11 deg off.
+- Every coil is a lumped model with Q 12 at 30 GHz, since the kit has no inductor model. Every bare R element in `spice/` is such a coil's loss, which `make crossings` scales for its coil Q runs.
+- The mixer cores' LO, RF, IF and emitter nets are extracted, with capacitance only. Outside the core the schematics keep estimated wire loads (20 um of LO route from each hybrid port to the core's edge).
 
 ## Run time
 
-CPU time of one channel run and one trim bench (three search runs and the held run), measured by `make cputime`, which runs the six jobs together on the 8-core machine:
+One channel run with the extracted cores takes 431 s of CPU at tt at its 0.2 ps step and 391 s at 1 ps, measured side by side at a load of about 4 on the 8-core machine. The device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve. That is almost five times the plan's 90 s, which is listed as open.
 
-| Corner | Channel run | Trim bench |
+The trim bench runs its three search runs at a 1 ps step, because they only rank the codes and the step moves every code's quadrature alike by about 0.1 deg, and it runs the two end codes side by side. The held run keeps the bench's 0.2 ps step. With 14 trim benches and 4 channel runs, CI comes to about 60 channel runs, which we expect at 80 to 100 minutes of wall time on 8 cores, against the 30 minute aim. The whole CI has not been timed on this netlist. On a 2-core machine it would pass the 120 minute limit.
+
+## Mixer core layout
+
+![iq_mixer_core](doc/iq_mixer_core.png)
+
+`layout/iq_mixer_core.py` draws both cores in one cell of 109.9 by 73.1 um from the kit's npn13G2 and rppd cells, with no router. From top to bottom:
+
+- the vcc track and the four 300 ohm IF loads (RLIP, RLQP, RLQN, RLIN) between dummy resistors;
+- the quad row, dummy, XQ3, XQ4, XQ9, XQ10, XQ11, XQ12, XQ5, XQ6, dummy, so the I and Q pairs run I, Q, Q, I;
+- a shielded band of the four emitter nets (emip, emin, emqp, emqn), labelled in the top cell for the channel's peak-Vce probes;
+- the LO band, whose four Metal3 tracks are equal in length and leave on the left edge;
+- two rows of transconductor units, each column two units of one device, in the order XQ1 XQ7 XQ8 XQ2 XQ2 XQ8 XQ7 XQ1 twice between dummy columns, so every device's centroid lies at the array's centre;
+- the RF band and the tail band.
+
+Every LO, RF, IF and tail track has a ground shield on both sides. The extracted LO nets are 13.89 to 13.97 fF, within 0.08 fF of each other. `signoff/iq_mixer_core.toml` (kind analog) holds the drawn core to DRC, LVS and the row `core_gain_match`, which the bench `core_match` measures on the extracted core alone with equal LO on both cores.
+
+## Planted faults
+
+Each is a patch applied to a copy of the project by `signoff run`, and must make a passing check fail.
+
+| Fault | Patch | Caught by |
 |---|---|---|
-| tt | 378 s | 1311 s |
-| ss_hot | 382 s | 1223 s |
-| ff_cold | 491 s | 1470 s |
+| `fault_lna_match` | `tests/faults/lna_match.patch`, LNA degeneration coils at 6.2 pH in place of 62 pH | row `input_match` on `lna_sp` |
+| `fault_layout_lo_swap` | `tests/faults/layout_lo_swap.patch`, the layout script exchanges the Q core's LO wires | LVS of `iq_mixer_core` |
 
-A channel run alone on an idle machine took 270 s at tt. That is three times the plan's 90 s, which is listed as open. The whole CI run (`.ci/run` in a fresh clone, 14 trim benches among the rest) took 3287 s of wall time on 8 cores, against an aim of 30 minutes. It has not been run on a 2-core machine, where the trim benches alone would need roughly four times as long and could pass the 120-minute limit.
+A slip of the coils to 26 pH (two digits exchanged) was tried first. It still meets the row, at -10.04 dB at ss_hot against -10 dB, so the check is right to pass it, and the 6.2 pH slip was taken instead.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block; `iq_mixer` and `nereid_rx` are the included upper levels |
+| `layout/` | the KLayout script that draws `iq_mixer_core` |
 | `benches/` | ngspice testbenches |
 | `nereid/` | the hybrid calculator, the phase meter, the channel post-processing and the trim search |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest, with `tests/cases/` for the project's own inputs and `tests/fixtures/` for figures typed in from elsewhere |
-| `doc/` | the design review table and the design failure notes |
+| `signoff/` | the sign-off configurations (`nereid`, kind models, and `iq_mixer_core`, kind analog), the locked limits and the pending list |
+| `crossings/` | the crossing corners and the script behind `make crossings` |
+| `tests/` | pytest, with `tests/cases/` for the project's own inputs, `tests/fixtures/` for figures typed in from elsewhere and `tests/faults/` for the planted faults |
+| `doc/` | the design review table, the design failure notes, the crossing runs and the layout picture |

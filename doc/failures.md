@@ -33,13 +33,17 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **Peak Vce measures failed.** `meas tran ... max v(a,b)` in a control block reads `v(a,b)` as a vector name and finds none. Fix: form each difference with `let` first and measure the vector.
 - **Quadrature 1.06 degrees off at the default tolerance.** At `reltol=1e-3` the channel read 90.59 degrees at tt, against 89.53 at `reltol=1e-4` and 89.41 at `reltol=1e-5`. With `reltol=1e-3` and a 0.25 ps largest step it read 89.47, so the error is the time step that the default tolerance allows, not the Newton tolerance. Fix: every bench runs at `reltol=1e-4`, which is within about 0.12 degree of the finer runs; a 0.5 ps largest step at `reltol=1e-4` moved the result by under 0.01 degree.
+- **Quadrature read 0.11 degree off at a 1 ps step.** The IF quadrature moves with the square of the largest time step, by about 1.3 degrees per ps² at tt and 4.6 at ff_cold, and tighter reltol, gear and trtol=2 did not remove it. Fix: a 0.2 ps step. On the final netlist it reads within 0.035 degree of a 0.125 ps run at tt and 0.046 degree at ff_cold. On the netlist before the unit devices it read 0.11 degree off at ff_cold, so the margin is thin.
+- **ss_hot figures drift with the step count.** At ss_hot the LO at the quads falls from 0.371 to 0.358 V between a 1 ps and a 0.07 ps step, and the gains by about 0.1 dB between 0.2 and 0.125 ps, with reltol 1e-5, with gear and with self-heating off alike. Only the ss_hot logs show "The temperature limiting function received NaN" during the operating point. Not fixed; listed as open.
+- **Bit edges settled into the record.** The trim bits first rose at 100 ps through 1 kohm, and the switch nodes were still settling 5 ns later at ss_hot, which moved the quadrature by 0.2 degree. Fix: the bits are static levels, as the register holds them, so the operating point has the banks in their final state and 1 ns of settling is enough.
 - **A short search record is biased.** Search runs at a 500 MHz IF (RF at 30.5 GHz, 4 ns record after 3 ns of settling) would have cost a third of the CPU time, but read 88.43 degrees where the full record reads 89.53 at tt. The search therefore uses the full channel bench.
-- **Channel run over its CPU budget.** One channel run takes about 270 s of CPU at tt on an idle core, against the plan's 90 s, so a trim bench takes about 20 minutes and CI about an hour on 8 cores. Not fixed yet; the run times are recorded in the README.
+- **Channel run over its CPU budget.** One channel run took about 270 s of CPU at tt on an idle core with the schematic cores, against the plan's 90 s. With the extracted cores and their unit devices it takes 391 s at a 1 ps step and 431 s at 0.2 ps. Not fixed; the run times are recorded in the README.
 - **Trim bench timed out.** With every core busy, the trim bench at ff_cold and one mismatch sample had not finished after the 30 minutes first allowed (four channel runs of 6 to 9 minutes each under load). Fix: the bench is allowed 90 minutes; the run time itself is listed as open.
 
 ## Mixer LO slope
 
 - **Slope at the weakest bench drive over 0.25 dB per dB at ss_hot.** Raising vbase by 0.1 V lowered the transconductors' Vce and moved the slope between 0.2 and 0.28 V of LO from 0.229 to 0.264 dB per dB at ss_hot. Fix: quads of Nx=3. At ss_hot `mixer_lo` read 0.50 dB per dB with Nx=1, 0.264 with Nx=2, 0.211 with Nx=3 and 0.194 with Nx=4. Nx=3 was taken, since Nx=4 loads the LO ports with a third more capacitance for 0.02 dB per dB.
+- **Slope over the limit again on the extracted cores.** With the drawn unit array the slope at ss_hot rose from 0.195 to 0.297 dB per dB (0.160 at tt). Each emitter net now carries 46 fF, since every transconductor's units span the whole array, and the quads switch more slowly at the weakest drive. Not fixed; the row is listed as open.
 
 ## I/Q amplitude imbalance
 
