@@ -26,6 +26,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **Route load in series.** The 10 fF route load was first placed in series with the port instead of to ground, which cost 9 dB of LO level. Fix: tie it to ground.
 - **Floating node at ss_hot.** A stand-in load with a node between two coupling capacitors failed its operating point ("timestep too small"). The real `iq_mixer` biases the quad bases on its pins, so the node does not exist in the channel. A pin resistor inside the hybrid was tried and removed, because it would have pulled vquad down.
+- **Trim range off centre with the extracted cores.** With the drawn cores, code 4 read 88.1 deg at tt and 84.8 deg at ff_cold, and the code span reaches about 5.4 deg down but only 3.7 deg up, so ff_cold needed nearly all of it. Fix: the same fixed Cs in every cell, where cells 2 and 4 had carried 7.6 fF more. Code 4 then reads 90.2 deg at tt, 86.1 deg at ff_cold and 94.4 deg at ss_hot.
 - **`compose ... values` misreads a leading minus sign.** Fix: the bench offsets each entry by 1000 and subtracts it afterwards.
 - **Paper's Table 1 not matched at K = -3 dB.** The table's Ze 89.4 ohm and Cs 201.5 fF come out only with k = 1/sqrt(2), the exact half-power point (K = -3.0103 dB). Fix: the calculator takes K as given, and the test passes -3.0103 dB for the paper's case.
 
