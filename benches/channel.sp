@@ -5,6 +5,7 @@ nereid-mix channel transient, RF 30.1 GHz and LO 30 GHz to 100 MHz I and Q
 .param code_a=4 code_b=4                      $ reset code on both hybrids
 .param rf_emf=8.944e-3                        $ -40 dBm available from 100 ohm, peak differential EMF
 .param lo_emf=0.8944                          $ 0 dBm available from 100 ohm
+.param rf_freq=30.1e9                          $ 100 MHz IF
 
 * SUPPLIES AND REFERENCE
 Vvcc vcc 0 {vdd}
@@ -12,8 +13,8 @@ Vvddd vddd 0 {vddd}
 Iref vcc iref 100u
 
 * RF SOURCE
-Vrfp rfsp 0 sin(0 {rf_emf/2} 30.1e9)
-Vrfn rfsn 0 sin(0 {-rf_emf/2} 30.1e9)
+Vrfp rfsp 0 sin(0 {rf_emf/2} {rf_freq})
+Vrfn rfsn 0 sin(0 {-rf_emf/2} {rf_freq})
 Rrfp rfsp rfp 50
 Rrfn rfsn rfn 50
 
@@ -60,44 +61,46 @@ save xrx.xmix.xcore.emip xrx.xmix.xcore.emin xrx.xmix.xcore.emqp xrx.xmix.xcore.
 save xrx.xmix.taili xrx.xmix.tailq xrx.loip xrx.loin xrx.loqp xrx.loqn
 * 1 ns of settling, then a 20 ns record of two IF cycles. The IF quadrature
 * moves with the square of the largest step (about 1.3 deg per ps^2 at tt), so
-* the step is held at 0.2 ps, which reads within 0.04 deg of 0.125 ps.
-tran 0.1p 21n 0 0.2p
+* the step is held at 0.2 ps, which reads within 0.04 deg of 0.125 ps. The trim
+* search rewrites rf_freq, record_stop and this line for a short coarse run.
+set record_stop = 21n
+tran 0.1p $record_stop 0 0.2p
 
 * PEAK VCE
 * Devices whose base cannot sink current: LNA and buffer lower pairs,
 * transconductors and quads. Cascodes sit on vcas and are left out.
 let vce_lna_p_t = v(xrx.xlna.c1p) - v(xrx.xlna.e1p)
-meas tran vce_lna_p max vce_lna_p_t from=1n to=21n
+meas tran vce_lna_p max vce_lna_p_t from=1n to=$record_stop
 let vce_lna_n_t = v(xrx.xlna.c1n) - v(xrx.xlna.e1n)
-meas tran vce_lna_n max vce_lna_n_t from=1n to=21n
+meas tran vce_lna_n max vce_lna_n_t from=1n to=$record_stop
 let vce_buf_p_t = v(xrx.xlobuf.casp) - v(xrx.xlobuf.tail)
-meas tran vce_buf_p max vce_buf_p_t from=1n to=21n
+meas tran vce_buf_p max vce_buf_p_t from=1n to=$record_stop
 let vce_buf_n_t = v(xrx.xlobuf.casn) - v(xrx.xlobuf.tail)
-meas tran vce_buf_n max vce_buf_n_t from=1n to=21n
+meas tran vce_buf_n max vce_buf_n_t from=1n to=$record_stop
 let vce_gm_ip_t = v(xrx.xmix.xcore.emip) - v(xrx.xmix.taili)
-meas tran vce_gm_ip max vce_gm_ip_t from=1n to=21n
+meas tran vce_gm_ip max vce_gm_ip_t from=1n to=$record_stop
 let vce_gm_in_t = v(xrx.xmix.xcore.emin) - v(xrx.xmix.taili)
-meas tran vce_gm_in max vce_gm_in_t from=1n to=21n
+meas tran vce_gm_in max vce_gm_in_t from=1n to=$record_stop
 let vce_gm_qp_t = v(xrx.xmix.xcore.emqp) - v(xrx.xmix.tailq)
-meas tran vce_gm_qp max vce_gm_qp_t from=1n to=21n
+meas tran vce_gm_qp max vce_gm_qp_t from=1n to=$record_stop
 let vce_gm_qn_t = v(xrx.xmix.xcore.emqn) - v(xrx.xmix.tailq)
-meas tran vce_gm_qn max vce_gm_qn_t from=1n to=21n
+meas tran vce_gm_qn max vce_gm_qn_t from=1n to=$record_stop
 let vce_quad_pp_i_t = v(ifip) - v(xrx.xmix.xcore.emip)
-meas tran vce_quad_pp_i max vce_quad_pp_i_t from=1n to=21n
+meas tran vce_quad_pp_i max vce_quad_pp_i_t from=1n to=$record_stop
 let vce_quad_pn_i_t = v(ifip) - v(xrx.xmix.xcore.emin)
-meas tran vce_quad_pn_i max vce_quad_pn_i_t from=1n to=21n
+meas tran vce_quad_pn_i max vce_quad_pn_i_t from=1n to=$record_stop
 let vce_quad_np_i_t = v(ifin) - v(xrx.xmix.xcore.emip)
-meas tran vce_quad_np_i max vce_quad_np_i_t from=1n to=21n
+meas tran vce_quad_np_i max vce_quad_np_i_t from=1n to=$record_stop
 let vce_quad_nn_i_t = v(ifin) - v(xrx.xmix.xcore.emin)
-meas tran vce_quad_nn_i max vce_quad_nn_i_t from=1n to=21n
+meas tran vce_quad_nn_i max vce_quad_nn_i_t from=1n to=$record_stop
 let vce_quad_pp_q_t = v(ifqp) - v(xrx.xmix.xcore.emqp)
-meas tran vce_quad_pp_q max vce_quad_pp_q_t from=1n to=21n
+meas tran vce_quad_pp_q max vce_quad_pp_q_t from=1n to=$record_stop
 let vce_quad_pn_q_t = v(ifqp) - v(xrx.xmix.xcore.emqn)
-meas tran vce_quad_pn_q max vce_quad_pn_q_t from=1n to=21n
+meas tran vce_quad_pn_q max vce_quad_pn_q_t from=1n to=$record_stop
 let vce_quad_np_q_t = v(ifqn) - v(xrx.xmix.xcore.emqp)
-meas tran vce_quad_np_q max vce_quad_np_q_t from=1n to=21n
+meas tran vce_quad_np_q max vce_quad_np_q_t from=1n to=$record_stop
 let vce_quad_nn_q_t = v(ifqn) - v(xrx.xmix.xcore.emqn)
-meas tran vce_quad_nn_q max vce_quad_nn_q_t from=1n to=21n
+meas tran vce_quad_nn_q max vce_quad_nn_q_t from=1n to=$record_stop
 let vce_peak = vce_lna_p
 foreach device vce_lna_n vce_buf_p vce_buf_n vce_gm_ip vce_gm_in vce_gm_qp vce_gm_qn vce_quad_pp_i vce_quad_pn_i vce_quad_np_i vce_quad_nn_i vce_quad_pp_q vce_quad_pn_q vce_quad_np_q vce_quad_nn_q
   if $device > vce_peak
@@ -115,7 +118,7 @@ wrdata channel_lo.txt lo_i lo_q
 
 * supply power averaged over the record, so a dead operating point shows
 let supply = -1e3*(v(vcc)*vvcc#branch + v(vddd)*vvddd#branch)
-meas tran power_avg avg supply from=1n to=21n
+meas tran power_avg avg supply from=1n to=$record_stop
 echo "power_mw = $&power_avg"
 
 let ifi = v(ifip) - v(ifin)

@@ -17,9 +17,9 @@ def available_voltage():
     return math.sqrt(8 * SOURCE_OHM * power) / 2
 
 
-def figures(time, if_i, if_q):
+def figures(time, if_i, if_q, if_freq=IF_FREQ, stop=RECORD_STOP):
     lag, amplitude_i, amplitude_q = phase.quadrature(
-        time, if_i, if_q, IF_FREQ, RECORD_START, RECORD_STOP)
+        time, if_i, if_q, if_freq, RECORD_START, stop)
     reference = available_voltage()
     return {
         "quadrature_deg": lag,
@@ -37,9 +37,9 @@ def lo_figures(time, lo_i, lo_q):
     return {"lo_i_peak_v": amplitude_i, "lo_q_peak_v": amplitude_q}
 
 
-def measure(path):
+def measure(path, if_freq=IF_FREQ, stop=RECORD_STOP):
     time, (if_i, if_q) = phase.read_columns(path, 2)
-    return figures(time, if_i, if_q)
+    return figures(time, if_i, if_q, if_freq, stop)
 
 
 def measure_lo(path):

@@ -15,10 +15,14 @@ NOMINAL_VDD = 2.5
 NOMINAL_VDDD = 1.2
 NOMINAL_TEMP = 27
 
-# The search only ranks codes. At a 1 ps largest step the quadrature reads
-# about 0.1 deg high at every code alike, a tenth of a code step, for 10 %
-# less CPU; the held run keeps the bench's own step.
-SEARCH_TRAN = "tran 0.5p {stop} 0 1p"
+# The search only ranks codes, so its runs are short and coarse: RF at 30.5 GHz
+# gives a 500 MHz IF, whose two cycles after 1 ns of settling end at 5 ns, and
+# the largest step is 1 ps. The LO quadrature does not depend on the IF, and the
+# held run keeps the bench's own tone, record and step.
+SEARCH_RF_FREQ = "30.5e9"
+SEARCH_IF_FREQ = 500e6
+SEARCH_STOP = 5e-9
+SEARCH_TRAN = "tran 0.5p $record_stop 0 1p"
 
 
 class TrimError(RuntimeError):
@@ -110,10 +114,15 @@ def channel_deck(header, netlist, code_a, code_b, search=False):
     if count != 1:
         raise TrimError("channel bench has no code parameter line")
     if search:
-        body, count = re.subn(r"^tran \S+ (\S+) 0 \S+$",
-                              lambda line: SEARCH_TRAN.format(stop=line.group(1)), body, flags=re.M)
-        if count != 1:
-            raise TrimError("channel bench has no single transient line")
+        edits = (
+            (r"^\.param rf_freq=\S+", f".param rf_freq={SEARCH_RF_FREQ}", "RF frequency"),
+            (r"^set record_stop = \S+", f"set record_stop = {SEARCH_STOP:g}", "record end"),
+            (r"^tran \S+ \$record_stop 0 \S+$", SEARCH_TRAN, "transient"),
+        )
+        for pattern, line, what in edits:
+            body, count = re.subn(pattern, line, body, flags=re.M)
+            if count != 1:
+                raise TrimError(f"channel bench has no single {what} line")
     title, rest = body.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
@@ -138,7 +147,10 @@ def run_channel(folder, header, netlist, code_a, code_b, search=False):
     power = re.search(r"^power_mw = (\S+)", log, re.M)
     if power is None:
         raise TrimError(f"channel run in {folder} printed no power")
-    figures = channel.measure(folder / "channel_if.txt")
+    if search:
+        figures = channel.measure(folder / "channel_if.txt", SEARCH_IF_FREQ, SEARCH_STOP)
+    else:
+        figures = channel.measure(folder / "channel_if.txt")
     figures["power_mw"] = float(power.group(1))
     return figures
 

@@ -41,6 +41,22 @@ def test_error_and_imbalance_are_unsigned_in_both_orders():
     assert result["imbalance_db"] == pytest.approx(6.02, abs=0.01)
 
 
+def test_short_record_at_another_if(tmp_path):
+    reference = channel.available_voltage()
+    time = np.arange(0, 5e-9 + 0.5e-12, 1e-12)
+    angle = 2 * math.pi * 500e6 * time
+    table = np.column_stack([time, 8 * reference * np.cos(angle),
+                             time, 4 * reference * np.cos(angle - math.radians(86.0))])
+    np.savetxt(tmp_path / "short.txt", table)
+    result = channel.measure(tmp_path / "short.txt", 500e6, 5e-9)
+    assert result["quadrature_deg"] == pytest.approx(86.0, abs=0.05)
+    assert result["gain_i_db"] - result["gain_q_db"] == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(channel.phase.RecordError):
+        channel.measure(tmp_path / "short.txt")
+    with pytest.raises(channel.phase.RecordError):
+        channel.measure(tmp_path / "short.txt", 300e6, 5e-9)
+
+
 def test_post_fails_on_missing_and_truncated_records(tmp_path):
     command = [sys.executable, "-m", "nereid.channel"]
     run = subprocess.run(command, cwd=ROOT, env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},

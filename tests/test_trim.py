@@ -1,6 +1,7 @@
 import pytest
 
 from nereid import trim
+from nereid.channel import LO_FREQ, RECORD_START
 
 
 def channel(curve):
@@ -108,20 +109,44 @@ def transient(deck):
     return lines[0].split()
 
 
-def test_search_runs_take_the_coarse_step_and_the_held_run_the_bench_step():
-    held = transient(trim.channel_deck("header.spice", "netlist.spice", 5, 4))
-    search = transient(trim.channel_deck("header.spice", "netlist.spice", 5, 4, search=True))
-    assert search[4] == "1p" and held[4] != "1p"
-    assert search[2] == held[2]              # same stop time, so the same record
-    assert search[3] == held[3] == "0"
+def line_starting(deck, start):
+    lines = [line for line in deck.splitlines() if line.startswith(start)]
+    assert len(lines) == 1
+    return lines[0].split()
 
 
-def test_search_deck_needs_one_transient_line(tmp_path, monkeypatch):
+def test_search_runs_are_short_and_coarse_and_the_held_run_is_the_bench():
+    held = trim.channel_deck("header.spice", "netlist.spice", 5, 4)
+    search = trim.channel_deck("header.spice", "netlist.spice", 5, 4, search=True)
+    assert transient(search)[4] == "1p" and transient(held)[4] == "0.2p"
+    assert transient(search)[2] == transient(held)[2] == "$record_stop"
+    assert line_starting(held, "set record_stop")[-1] == "21n"
+    assert float(line_starting(search, "set record_stop")[-1]) == trim.SEARCH_STOP == 5e-9
+    assert line_starting(held, ".param rf_freq")[1] == "rf_freq=30.1e9"
+    assert line_starting(search, ".param rf_freq")[1] == "rf_freq=30.5e9"
+
+
+def test_search_record_holds_two_whole_if_cycles():
+    rf = float(trim.SEARCH_RF_FREQ)
+    assert rf - LO_FREQ == pytest.approx(trim.SEARCH_IF_FREQ)
+    cycles = (trim.SEARCH_STOP - RECORD_START) * trim.SEARCH_IF_FREQ
+    assert cycles == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("missing", ["tran 0.1p $record_stop 0 0.2p", "set record_stop = 21n",
+                                     ".param rf_freq=30.1e9"])
+def test_search_deck_needs_each_line_once(tmp_path, monkeypatch, missing):
+    lines = ["title", ".param code_a=4 code_b=4", ".param rf_freq=30.1e9", ".control",
+             "set record_stop = 21n", "tran 0.1p $record_stop 0 0.2p", ".endc"]
     (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "channel.sp").write_text(
-        "title\n.param code_a=4 code_b=4\n.control\ntran 0.1p 21n 0 0.2p\ntran 0.1p 21n 0 0.2p\n.endc\n")
     monkeypatch.setattr(trim, "ROOT", tmp_path)
-    assert len(trim.channel_deck("h", "n", 1, 1).splitlines()) == 8
+    (tmp_path / "benches" / "channel.sp").write_text("\n".join(lines) + "\n")
+    assert len(trim.channel_deck("h", "n", 1, 1, search=True).splitlines()) == len(lines) + 2
+    (tmp_path / "benches" / "channel.sp").write_text(
+        "\n".join(line for line in lines if line != missing) + "\n")
+    with pytest.raises(trim.TrimError):
+        trim.channel_deck("h", "n", 1, 1, search=True)
+    (tmp_path / "benches" / "channel.sp").write_text("\n".join(lines + [missing]) + "\n")
     with pytest.raises(trim.TrimError):
         trim.channel_deck("h", "n", 1, 1, search=True)
 

@@ -27,6 +27,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Route load in series.** The 10 fF route load was first placed in series with the port instead of to ground, which cost 9 dB of LO level. Fix: tie it to ground.
 - **Floating node at ss_hot.** A stand-in load with a node between two coupling capacitors failed its operating point ("timestep too small"). The real `iq_mixer` biases the quad bases on its pins, so the node does not exist in the channel. A pin resistor inside the hybrid was tried and removed, because it would have pulled vquad down.
 - **Trim range off centre with the extracted cores.** With the drawn cores, code 4 read 88.1 deg at tt and 84.8 deg at ff_cold, and the code span reaches about 5.4 deg down but only 3.7 deg up, so ff_cold needed nearly all of it. Fix: the same fixed Cs in every cell, where cells 2 and 4 had carried 7.6 fF more. Code 4 then reads 90.2 deg at tt, 86.1 deg at ff_cold and 94.4 deg at ss_hot.
+- **Even-mode load above its allowance.** The first bank was sized for 17 fF of even-mode load a line and cell, but at 30 GHz it reads 18.3 fF, because the capacitance of the rppd bias resistors at the switch nodes was left out of the sum. Fix: the bank's budget counts the bias resistors' capacitance.
+- **Channel code not set from the command line.** `signoff sim ... --at code_a=7` left the channel deck at code 4, because the deck fixes the code on its own `.param` line. Fix: scratch runs rewrite that line, as the trim bench does.
+- **A vector named `ge` fails.** ngspice reads `ge` in a `let` expression as the comparison operator. Fix: other vector names.
 - **`compose ... values` misreads a leading minus sign.** Fix: the bench offsets each entry by 1000 and subtracts it afterwards.
 - **Paper's Table 1 not matched at K = -3 dB.** The table's Ze 89.4 ohm and Cs 201.5 fF come out only with k = 1/sqrt(2), the exact half-power point (K = -3.0103 dB). Fix: the calculator takes K as given, and the test passes -3.0103 dB for the paper's case.
 
@@ -37,7 +40,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Quadrature read 0.11 degree off at a 1 ps step.** The IF quadrature moves with the square of the largest time step, by about 1.3 degrees per ps² at tt and 4.6 at ff_cold, and tighter reltol, gear and trtol=2 did not remove it. Fix: a 0.2 ps step. On the final netlist it reads within 0.035 degree of a 0.125 ps run at tt and 0.046 degree at ff_cold. On the netlist before the unit devices it read 0.11 degree off at ff_cold, so the margin is thin.
 - **ss_hot figures drift with the step count.** At ss_hot the LO at the quads falls from 0.371 to 0.358 V between a 1 ps and a 0.07 ps step, and the gains by about 0.1 dB between 0.2 and 0.125 ps, with reltol 1e-5, with gear and with self-heating off alike. Only the ss_hot logs show "The temperature limiting function received NaN" during the operating point. Not fixed; listed as open.
 - **Bit edges settled into the record.** The trim bits first rose at 100 ps through 1 kohm, and the switch nodes were still settling 5 ns later at ss_hot, which moved the quadrature by 0.2 degree. Fix: the bits are static levels, as the register holds them, so the operating point has the banks in their final state and 1 ns of settling is enough.
-- **A short search record is biased.** Search runs at a 500 MHz IF (RF at 30.5 GHz, 4 ns record after 3 ns of settling) would have cost a third of the CPU time, but read 88.43 degrees where the full record reads 89.53 at tt. The search therefore uses the full channel bench.
+- **A short search record was biased.** Search runs at a 500 MHz IF (RF at 30.5 GHz, 4 ns record after 3 ns of settling) first read 88.43 degrees where the full record read 89.53 at tt, so the search used the full bench. The likely cause was the bit edges above, which were still settling during that short record. With static bits the short search agrees, so it is used again. On one netlist at tt, 2.5 V and 27 C it read 80.934 and 89.969 degrees at codes (0, 0) and (7, 6), where the full 100 MHz record at the same 1 ps step read 80.889 and 89.972, for a quarter of the CPU time.
 - **Channel run over its CPU budget.** One channel run took about 270 s of CPU at tt on an idle core with the schematic cores, against the plan's 90 s. With the extracted cores and their unit devices it takes 391 s at a 1 ps step and 431 s at 0.2 ps. Not fixed; the run times are recorded in the README.
 - **Trim bench timed out.** With every core busy, the trim bench at ff_cold and one mismatch sample had not finished after the 30 minutes first allowed (four channel runs of 6 to 9 minutes each under load). Fix: the bench is allowed 90 minutes; the run time itself is listed as open.
 
