@@ -25,7 +25,10 @@ with its severity, what was done about it, and the test or run that covers it no
        complements, so total Cs is constant and the quadrature moves to first order.
      - ``hybrid_ac`` at codes 0 to 7 at every corner (quadrature, step ratio held by the
        project row ``trim_step_evenness``, split change held by ``trim_split_change``),
-       and the ``trim`` bench
+       the ``trim`` bench, and the ladder test with the banks in ``tests/test_hybrid.py``
+       (each Cs the fixed part plus its bank with the switches' off capacitance; the
+       code moves the quadrature evenly, switching every cell alike moves it far less,
+       and a doubled bit fails)
    * - 2
      - The bank's off switches load the even mode beyond its 17 fF per cell.
      - fatal

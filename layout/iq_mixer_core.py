@@ -39,7 +39,11 @@ GM_COLUMNS = [None] + GM_PATTERN * (GM_UNITS // 4) + [None]
 LOADS = [None, "ifip", "ifqp", "ifqn", "ifin", None]
 
 LO_NETS = ["loip", "loin", "loqp", "loqn"]
-EMITTER_NETS = ["emip", "emin", "emqp", "emqn"]
+# Collector wires and quad drops end at their own emitter tracks, so the
+# track k places from the top collects 12 - 2k track pitches of wire. The I
+# tracks take the outer places and the Q tracks the inner ones, which gives
+# both cores the same average load.
+EMITTER_NETS = ["emip", "emqp", "emqn", "emin"]
 RF_NETS = ["rfip", "rfin", "rfqp", "rfqn"]
 IF_NETS = ["ifip", "ifin", "ifqp", "ifqn"]
 TAIL_NETS = ["taili", "tailq"]
@@ -62,10 +66,12 @@ LOAD_PITCH = 6.5
 SHIELD = 0.3
 SIGNAL = 0.3
 POWER = 1.0
+EMITTER = 0.8                         # 1.1 mA in the busiest segment
 GAP = 0.4
+EMITTER_GAP = 1.5                     # emitter tracks to their shields
 SHIELD_GAP = 1.0                      # LO and RF tracks to their shields
 BASE_TAP = 1.6                        # base tap, right of the device centre
-COLLECTOR_TAP = -2.0                  # unit collector, left of the emitter pad
+COLLECTOR_TAP = -1.84                 # unit collector, midway between the wall and the emitter pad
 UNIT_WIRE = 0.6                       # 0.38 mA a column
 
 CUT = 0.19
@@ -228,7 +234,7 @@ tail_centres, tail_top = band(cell_bottom, shielded(TAIL_NETS, POWER))
 rf_centres, rf_top = band(tail_top + 0.6, shielded(RF_NETS), SHIELD_GAP)
 lower_y = rf_top + 0.3 - GM["implant_bottom"]
 upper_y = lower_y + ROW_PITCH
-emitter_centres, emitter_top = band(upper_y + GM["ring_top"] + 0.2, shielded(EMITTER_NETS, POWER))
+emitter_centres, emitter_top = band(upper_y + GM["ring_top"] + 0.2, shielded(EMITTER_NETS, EMITTER), EMITTER_GAP)
 lo_centres, lo_top = band(emitter_top + 0.6, shielded(LO_NETS), SHIELD_GAP)
 quad_y = lo_top + 0.3 - QUAD["implant_bottom"]
 if_bottom = quad_y + QUAD["implant_top"] + 0.3
@@ -244,8 +250,6 @@ tail_track = dict(zip(TAIL_NETS, tail_centres[1::2]))
 emitter_track = dict(zip(EMITTER_NETS, emitter_centres[1::2]))
 lo_last = lo_centres[-1] - SIGNAL / 2
 rf_last = rf_centres[-1] - SIGNAL / 2
-emitter_first = emitter_centres[1] + POWER / 2
-emitter_last = emitter_centres[-2] - POWER / 2
 
 
 def centres(count, pitch):
@@ -289,10 +293,10 @@ for x, nets in zip(quad_x, QUADS):
     vertical(top, METAL2, bx, lo_last, quad_y + QUAD["base_y"] + 0.1, SIGNAL)
     via23(top, bx, lo_track[base])
 
-    # Emitter down across the emitter band on Metal4
+    # Emitter down to its own track on Metal4
     via23(top, x, quad_y, columns=2, rows=2)
     via34(top, x, quad_y, columns=2, rows=2)
-    vertical(top, METAL4, x, emitter_last, quad_y + 0.35, 0.8)
+    vertical(top, METAL4, x, emitter_track[emitter] - 0.35, quad_y + 0.35, 0.8)
     via34(top, x, emitter_track[emitter], columns=2, rows=2)
 
 ring_contacts(quad_x[0] - QUAD["ring_half"], quad_x[-1] + QUAD["ring_half"],
@@ -312,17 +316,20 @@ for y in (lower_y, upper_y):
 
 # Grounded Metal2 walls on the shared ring sides keep each base wire away
 # from the next column's collector wire. Without them that coupling follows
-# the pattern and gives the I core more of it than the Q core.
+# the pattern and gives the I core more of it than the Q core. They end just
+# above the base wires, because higher up they would only load the emitter
+# nets through the collector wires.
 wall_bottom = lower_y + GM["ring_bottom"]
-wall_top = upper_y + GM["ring_top"]
+wall_top = upper_y + GM["base_y"] + 0.6
 for x in unit_x[:-1]:
     boundary = x + UNIT_PITCH / 2
     vertical(top, METAL2, boundary, wall_bottom, wall_top, SHIELD)
-    for y in (wall_bottom, upper_y + GM["ring_bottom"], wall_top - RING_WIDTH):
+    for y in (wall_bottom, upper_y + GM["ring_bottom"]):
         via12(top, boundary, y + RING_WIDTH / 2)
 
-# The two units of a column share one collector, base and tail wire, and
-# each wire crosses its whole band.
+# The two units of a column share one collector, base and tail wire. Base
+# and tail wires cross their whole bands, and collector wires end at their
+# own tracks.
 for x, name in zip(unit_x, GM_COLUMNS):
     if name is None:
         continue
@@ -333,7 +340,7 @@ for x, name in zip(unit_x, GM_COLUMNS):
         cy = y + GM["collector_y"]
         rect(top, METAL1, cx, cy - 0.12, x, cy + 0.12)
         via12(top, cx, cy, columns=2)
-    vertical(top, METAL2, cx, lower_y + GM["collector_y"] - 0.1, emitter_first, UNIT_WIRE)
+    vertical(top, METAL2, cx, lower_y + GM["collector_y"] - 0.1, emitter_track[collector] + 0.35, UNIT_WIRE)
     via23(top, cx, emitter_track[collector], columns=2, rows=2)
 
     bx = x + BASE_TAP
@@ -371,8 +378,9 @@ for x, net in zip(load_x, LOADS):
 
 # TRACKS AND PINS
 # LO and RF leave on the left edge and IF, tails and vcc on the right. Every
-# LO, RF and emitter track has the same length as the others of its band,
-# and a ground shield on each side.
+# LO and RF track has the same length as the others of its band, and every
+# track a ground shield on each side. An emitter track runs only as far as
+# its taps, but the I and Q tracks of the same polarity share one extent.
 lo_end = quad_x[-2] + BASE_TAP + 0.5
 for net in LO_NETS:
     horizontal(top, METAL3, lo_track[net], -EDGE, lo_end, SIGNAL)
@@ -381,10 +389,19 @@ rf_end = unit_x[-2] + BASE_TAP + 0.5
 for net in RF_NETS:
     horizontal(top, METAL3, rf_track[net], -EDGE, rf_end, SIGNAL)
     label(top, METAL3, net, -EDGE, rf_track[net] - SIGNAL / 2, -EDGE + 0.5, rf_track[net] + SIGNAL / 2)
-emitter_start = min(unit_x[1] + COLLECTOR_TAP, quad_x[1]) - 0.4
-emitter_end = max(unit_x[-2], quad_x[-2]) + 0.4
+taps = {net: [] for net in EMITTER_NETS}
+for x, name in zip(unit_x, GM_COLUMNS):
+    if name is not None:
+        taps[GMS[name][0]].append(x + COLLECTOR_TAP)
+for x, nets in zip(quad_x, QUADS):
+    if nets is not None:
+        taps[nets[2]].append(x)
+for pair in (("emip", "emqp"), ("emin", "emqn")):
+    start = min(min(taps[net]) for net in pair) - 0.4
+    end = max(max(taps[net]) for net in pair) + 0.4
+    for net in pair:
+        horizontal(top, METAL3, emitter_track[net], start, end, EMITTER)
 for net in EMITTER_NETS:
-    horizontal(top, METAL3, emitter_track[net], emitter_start, emitter_end, POWER)
     label(top, METAL3, net, -1.0, emitter_track[net] - 0.3, 1.0, emitter_track[net] + 0.3, port=False)
 shields = lo_centres[0::2] + rf_centres[0::2] + if_centres[0::2] + tail_centres[0::2] + emitter_centres[0::2]
 for y in shields:

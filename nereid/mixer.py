@@ -27,8 +27,13 @@ def level_figures(path):
 
 
 def slope(low, high):
-    """IF gain change per dB of LO between two levels."""
-    return (high["gain_i"] - low["gain_i"]) / (20 * math.log10(high["lo"] / low["lo"]))
+    """IF gain change per dB of LO between two levels, the larger of the two cores.
+
+    The bench drives all four LO pins from alike sources into loads matched
+    within 0.1 fF, so the I pins' level stands for the Q pins' too.
+    """
+    span = 20 * math.log10(high["lo"] / low["lo"])
+    return max((high[core] - low[core]) / span for core in ("gain_i", "gain_q"))
 
 
 def figures(folder):

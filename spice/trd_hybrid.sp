@@ -44,136 +44,136 @@ RB5 rb5 b5 1.567                                                 $ same as RA5
 KAB5 LA5 LB5 0.2703                                              $ M / L
 
 * CELL 1
-* The bank, the plates and XCEA1 make up the even-mode load of 17 fF a line
-* (9.2 fF of line and Ce of 7.9 fF). Most of it is the bank's switch nodes.
-XCEA1 a1 gnd cap_cmim w=1.16u l=1.16u                            $ 2.2 fF, what the allowance leaves
-XCEB1 b1 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA1
-XCSA1 a1 b1 cap_cmim w=5.65u l=5.65u                             $ half of 97.8 fF fixed Cs, bank and line coupling make up 112 fF
-XCSAP1 b1 gnd cparasitic c=1.09f                                 $ bottom plate on line 2
-XCSB1 b1 a1 cap_cmim w=5.65u l=5.65u                             $ same as XCSA1, facing the other way
-XCSBP1 a1 gnd cparasitic c=1.09f                                 $ bottom plate on line 1
-XCTA10 a1 sa10 cap_cmim w=2.53u l=2.53u                          $ LSB, 10.0 fF gives a 2.9 fF step
-XCTAP10 sa10 gnd cparasitic c=0.51f                              $ bottom plate on the switch node
-XCTB10 b1 sb10 cap_cmim w=2.53u l=2.53u                          $ same as XCTA10, so both lines see the same load
-XCTBP10 sb10 gnd cparasitic c=0.51f                              $ bottom plate on the switch node
-XMT10 sa10 gt10 sb10 gnd sg13_lv_nmos w=7.2u l=0.13u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u $ on-state Q 17 at tt, wider loads the lines more
+* The end cells carry the same bank, 0.54 of the inner cells' in every bit, so the
+* bank is mirror symmetric, the total Cs holds, and switching all bits together
+* hardly moves the quadrature.
+XCEA1 a1 gnd cap_cmim w=1.14u l=1.14u                            $ 2.1 fF, the smallest MIM; the smaller bank leaves room for it
+XCEB1 b1 gnd cap_cmim w=1.14u l=1.14u                            $ same as XCEA1
+XCSA1 a1 b1 cap_cmim w=5.83u l=5.83u                             $ half of 103.8 fF fixed Cs
+XCSAP1 b1 gnd cparasitic c=1.12f                                 $ bottom plate on line 2
+XCSB1 b1 a1 cap_cmim w=5.83u l=5.83u                             $ same as XCSA1, facing the other way
+XCSBP1 a1 gnd cparasitic c=1.12f                                 $ bottom plate on line 1
+XCTA10 a1 sa10 cap_cmim w=1.91u l=1.91u                          $ LSB, 5.8 fF
+XCTAP10 sa10 gnd cparasitic c=0.37f                              $ bottom plate on the switch node
+XCTB10 b1 sb10 cap_cmim w=1.91u l=1.91u                          $ same as XCTA10, so both lines see the same load
+XCTBP10 sb10 gnd cparasitic c=0.37f                              $ bottom plate on the switch node
+XMT10 sa10 gt10 sb10 gnd sg13_lv_nmos w=5.5u l=0.13u ng=3 as=1.32p ad=1.32p ps=8.773u pd=8.773u $ on-state Q 15 at tt, 9 at ss_hot; odd ng keeps drain and source alike
 XRTG10 t0p gt10 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, the gate follows the LO
 XRTA10 t0n sa10 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, off switch sits at vddd
 XRTB10 t0n sb10 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA10
-XCTA11 a1 sa11 cap_cmim w=3.50u l=3.50u                          $ bit 1, 18.9 fF gives a 5.6 fF step
-XCTAP11 sa11 gnd cparasitic c=0.67f                              $ bottom plate on the switch node
-XCTB11 b1 sb11 cap_cmim w=3.50u l=3.50u                          $ same as XCTA11, so both lines see the same load
-XCTBP11 sb11 gnd cparasitic c=0.67f                              $ bottom plate on the switch node
-XMT11 sa11 gt11 sb11 gnd sg13_lv_nmos w=14.4u l=0.13u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ on-state Q 14 at tt, wider loads the lines more
+XCTA11 a1 sa11 cap_cmim w=2.62u l=2.62u                          $ bit 1, 10.7 fF
+XCTAP11 sa11 gnd cparasitic c=0.50f                              $ bottom plate on the switch node
+XCTB11 b1 sb11 cap_cmim w=2.62u l=2.62u                          $ same as XCTA11, so both lines see the same load
+XCTBP11 sb11 gnd cparasitic c=0.50f                              $ bottom plate on the switch node
+XMT11 sa11 gt11 sb11 gnd sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ on-state Q 15 at tt, 9 at ss_hot; odd ng keeps drain and source alike
 XRTG11 t1p gt11 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, the gate follows the LO
 XRTA11 t1n sa11 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, off switch sits at vddd
 XRTB11 t1n sb11 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA11
-XCTA12 a1 sa12 cap_cmim w=4.90u l=4.90u                          $ MSB, 36.8 fF gives a 11.6 fF step
-XCTAP12 sa12 gnd cparasitic c=0.94f                              $ bottom plate on the switch node
-XCTB12 b1 sb12 cap_cmim w=4.90u l=4.90u                          $ same as XCTA12, so both lines see the same load
-XCTBP12 sb12 gnd cparasitic c=0.94f                              $ bottom plate on the switch node
-XMT12 sa12 gt12 sb12 gnd sg13_lv_nmos w=28.8u l=0.13u ng=4 as=7.632p ad=5.472p ps=45.32u pd=30.32u $ on-state Q 13 at tt, wider loads the lines more
+XCTA12 a1 sa12 cap_cmim w=3.83u l=3.83u                          $ MSB, 22.6 fF
+XCTAP12 sa12 gnd cparasitic c=0.74f                              $ bottom plate on the switch node
+XCTB12 b1 sb12 cap_cmim w=3.83u l=3.83u                          $ same as XCTA12, so both lines see the same load
+XCTBP12 sb12 gnd cparasitic c=0.74f                              $ bottom plate on the switch node
+XMT12 sa12 gt12 sb12 gnd sg13_lv_nmos w=27.2u l=0.13u ng=11 as=5.539p ad=5.539p ps=34.15u pd=34.15u $ on-state Q 20 at tt, 12 at ss_hot; widest per fF, since the MSB's loss moves the split most
 XRTG12 t2p gt12 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, the gate follows the LO
 XRTA12 t2n sa12 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, off switch sits at vddd
 XRTB12 t2n sb12 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA12
 
 * CELL 2
-* Every cell carries the same fixed Cs. With the extracted mixer cores that puts
-* the trim range's middle between the ss_hot and ff_cold quadrature, allowing for
-* the range reaching further down than up.
-XCEA2 a2 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA1
-XCEB2 b2 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA2
-XCSA2 a2 b2 cap_cmim w=5.65u l=5.65u                             $ half of 97.8 fF fixed Cs, bank and line coupling make up 112 fF
-XCSAP2 b2 gnd cparasitic c=1.09f                                 $ bottom plate on line 2
-XCSB2 b2 a2 cap_cmim w=5.65u l=5.65u                             $ same as XCSA2, facing the other way
-XCSBP2 a2 gnd cparasitic c=1.09f                                 $ bottom plate on line 1
 * The bits of cells 2 and 4 take the complements, so the total Cs holds and
-* the code moves the quadrature to first order.
-XCTA20 a2 sa20 cap_cmim w=2.53u l=2.53u                          $ same as XCTA10
-XCTAP20 sa20 gnd cparasitic c=0.51f                              $ same as XCTAP10
-XCTB20 b2 sb20 cap_cmim w=2.53u l=2.53u                          $ same as XCTB10
-XCTBP20 sb20 gnd cparasitic c=0.51f                              $ same as XCTBP10
-XMT20 sa20 gt20 sb20 gnd sg13_lv_nmos w=7.2u l=0.13u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u $ same as XMT10
-XRTG20 t0n gt20 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG10
-XRTA20 t0p sa20 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA10
-XRTB20 t0p sb20 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB10
-XCTA21 a2 sa21 cap_cmim w=3.50u l=3.50u                          $ same as XCTA11
-XCTAP21 sa21 gnd cparasitic c=0.67f                              $ same as XCTAP11
-XCTB21 b2 sb21 cap_cmim w=3.50u l=3.50u                          $ same as XCTB11
-XCTBP21 sb21 gnd cparasitic c=0.67f                              $ same as XCTBP11
-XMT21 sa21 gt21 sb21 gnd sg13_lv_nmos w=14.4u l=0.13u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ same as XMT11
-XRTG21 t1n gt21 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG11
-XRTA21 t1p sa21 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA11
-XRTB21 t1p sb21 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB11
-XCTA22 a2 sa22 cap_cmim w=4.90u l=4.90u                          $ same as XCTA12
-XCTAP22 sa22 gnd cparasitic c=0.94f                              $ same as XCTAP12
-XCTB22 b2 sb22 cap_cmim w=4.90u l=4.90u                          $ same as XCTB12
-XCTBP22 sb22 gnd cparasitic c=0.94f                              $ same as XCTBP12
-XMT22 sa22 gt22 sb22 gnd sg13_lv_nmos w=28.8u l=0.13u ng=4 as=7.632p ad=5.472p ps=45.32u pd=30.32u $ same as XMT12
-XRTG22 t2n gt22 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG12
-XRTA22 t2p sa22 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA12
-XRTB22 t2p sb22 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB12
+* the code moves the quadrature to first order. The inner cells carry no Ce:
+* their switch nodes fill the even-mode allowance, and 2.1 fF more on each
+* pulls the split 0.3 dB down.
+XCSA2 a2 b2 cap_cmim w=5.72u l=5.72u                             $ half of 100.0 fF fixed Cs
+XCSAP2 b2 gnd cparasitic c=1.10f                                 $ bottom plate on line 2
+XCSB2 b2 a2 cap_cmim w=5.72u l=5.72u                             $ same as XCSA2, facing the other way
+XCSBP2 a2 gnd cparasitic c=1.10f                                 $ bottom plate on line 1
+XCTA20 a2 sa20 cap_cmim w=2.62u l=2.62u                          $ LSB, 10.7 fF
+XCTAP20 sa20 gnd cparasitic c=0.50f                              $ bottom plate on the switch node
+XCTB20 b2 sb20 cap_cmim w=2.62u l=2.62u                          $ same as XCTA20, so both lines see the same load
+XCTBP20 sb20 gnd cparasitic c=0.50f                              $ bottom plate on the switch node
+XMT20 sa20 gt20 sb20 gnd sg13_lv_nmos w=10.3u l=0.13u ng=5 as=2.266p ad=2.266p ps=14.56u pd=14.56u $ on-state Q 15 at tt, 9 at ss_hot; odd ng keeps drain and source alike
+XRTG20 t0n gt20 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, the gate follows the LO
+XRTA20 t0p sa20 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, off switch sits at vddd
+XRTB20 t0p sb20 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA20
+XCTA21 a2 sa21 cap_cmim w=3.58u l=3.58u                          $ bit 1, 19.8 fF
+XCTAP21 sa21 gnd cparasitic c=0.69f                              $ bottom plate on the switch node
+XCTB21 b2 sb21 cap_cmim w=3.58u l=3.58u                          $ same as XCTA21, so both lines see the same load
+XCTBP21 sb21 gnd cparasitic c=0.69f                              $ bottom plate on the switch node
+XMT21 sa21 gt21 sb21 gnd sg13_lv_nmos w=18.7u l=0.13u ng=7 as=3.954p ad=3.954p ps=24.33u pd=24.33u $ on-state Q 16 at tt, 9 at ss_hot; odd ng keeps drain and source alike
+XRTG21 t1n gt21 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, the gate follows the LO
+XRTA21 t1p sa21 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, off switch sits at vddd
+XRTB21 t1p sb21 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA21
+XCTA22 a2 sa22 cap_cmim w=5.23u l=5.23u                          $ MSB, 41.9 fF
+XCTAP22 sa22 gnd cparasitic c=1.00f                              $ bottom plate on the switch node
+XCTB22 b2 sb22 cap_cmim w=5.23u l=5.23u                          $ same as XCTA22, so both lines see the same load
+XCTBP22 sb22 gnd cparasitic c=1.00f                              $ bottom plate on the switch node
+XMT22 sa22 gt22 sb22 gnd sg13_lv_nmos w=50.9u l=0.13u ng=21 as=10.03p ad=10.03p ps=61.6u pd=61.6u $ on-state Q 20 at tt, 12 at ss_hot; widest per fF, since the MSB's loss moves the split most
+XRTG22 t2n gt22 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, the gate follows the LO
+XRTA22 t2p sa22 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, off switch sits at vddd
+XRTB22 t2p sb22 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA22
 
 * CELL 3
-XCEA3 a3 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA1
-XCEB3 b3 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA3
-XCSA3 a3 b3 cap_cmim w=5.65u l=5.65u                             $ half of 97.8 fF fixed Cs, bank and line coupling make up 112 fF
-XCSAP3 b3 gnd cparasitic c=1.09f                                 $ bottom plate on line 2
-XCSB3 b3 a3 cap_cmim w=5.65u l=5.65u                             $ same as XCSA3, facing the other way
-XCSBP3 a3 gnd cparasitic c=1.09f                                 $ bottom plate on line 1
-XCTA30 a3 sa30 cap_cmim w=2.53u l=2.53u                          $ same as XCTA10
-XCTAP30 sa30 gnd cparasitic c=0.51f                              $ same as XCTAP10
-XCTB30 b3 sb30 cap_cmim w=2.53u l=2.53u                          $ same as XCTB10
-XCTBP30 sb30 gnd cparasitic c=0.51f                              $ same as XCTBP10
-XMT30 sa30 gt30 sb30 gnd sg13_lv_nmos w=7.2u l=0.13u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u $ same as XMT10
-XRTG30 t0p gt30 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG10
-XRTA30 t0n sa30 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA10
-XRTB30 t0n sb30 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB10
-XCTA31 a3 sa31 cap_cmim w=3.50u l=3.50u                          $ same as XCTA11
-XCTAP31 sa31 gnd cparasitic c=0.67f                              $ same as XCTAP11
-XCTB31 b3 sb31 cap_cmim w=3.50u l=3.50u                          $ same as XCTB11
-XCTBP31 sb31 gnd cparasitic c=0.67f                              $ same as XCTBP11
-XMT31 sa31 gt31 sb31 gnd sg13_lv_nmos w=14.4u l=0.13u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ same as XMT11
-XRTG31 t1p gt31 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG11
-XRTA31 t1n sa31 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA11
-XRTB31 t1n sb31 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB11
-XCTA32 a3 sa32 cap_cmim w=4.90u l=4.90u                          $ same as XCTA12
-XCTAP32 sa32 gnd cparasitic c=0.94f                              $ same as XCTAP12
-XCTB32 b3 sb32 cap_cmim w=4.90u l=4.90u                          $ same as XCTB12
-XCTBP32 sb32 gnd cparasitic c=0.94f                              $ same as XCTBP12
-XMT32 sa32 gt32 sb32 gnd sg13_lv_nmos w=28.8u l=0.13u ng=4 as=7.632p ad=5.472p ps=45.32u pd=30.32u $ same as XMT12
-XRTG32 t2p gt32 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG12
-XRTA32 t2n sa32 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA12
-XRTB32 t2n sb32 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB12
+XCSA3 a3 b3 cap_cmim w=5.75u l=5.75u                             $ half of 101.0 fF fixed Cs
+XCSAP3 b3 gnd cparasitic c=1.10f                                 $ bottom plate on line 2
+XCSB3 b3 a3 cap_cmim w=5.75u l=5.75u                             $ same as XCSA3, facing the other way
+XCSBP3 a3 gnd cparasitic c=1.10f                                 $ bottom plate on line 1
+XCTA30 a3 sa30 cap_cmim w=2.62u l=2.62u                          $ same as XCTA20
+XCTAP30 sa30 gnd cparasitic c=0.50f                              $ same as XCTAP20
+XCTB30 b3 sb30 cap_cmim w=2.62u l=2.62u                          $ same as XCTB20
+XCTBP30 sb30 gnd cparasitic c=0.50f                              $ same as XCTBP20
+XMT30 sa30 gt30 sb30 gnd sg13_lv_nmos w=10.3u l=0.13u ng=5 as=2.266p ad=2.266p ps=14.56u pd=14.56u $ same as XMT20
+XRTG30 t0p gt30 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG20
+XRTA30 t0n sa30 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA20
+XRTB30 t0n sb30 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB20
+XCTA31 a3 sa31 cap_cmim w=3.58u l=3.58u                          $ same as XCTA21
+XCTAP31 sa31 gnd cparasitic c=0.69f                              $ same as XCTAP21
+XCTB31 b3 sb31 cap_cmim w=3.58u l=3.58u                          $ same as XCTB21
+XCTBP31 sb31 gnd cparasitic c=0.69f                              $ same as XCTBP21
+XMT31 sa31 gt31 sb31 gnd sg13_lv_nmos w=18.7u l=0.13u ng=7 as=3.954p ad=3.954p ps=24.33u pd=24.33u $ same as XMT21
+XRTG31 t1p gt31 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG21
+XRTA31 t1n sa31 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA21
+XRTB31 t1n sb31 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB21
+XCTA32 a3 sa32 cap_cmim w=5.23u l=5.23u                          $ same as XCTA22
+XCTAP32 sa32 gnd cparasitic c=1.00f                              $ same as XCTAP22
+XCTB32 b3 sb32 cap_cmim w=5.23u l=5.23u                          $ same as XCTB22
+XCTBP32 sb32 gnd cparasitic c=1.00f                              $ same as XCTBP22
+XMT32 sa32 gt32 sb32 gnd sg13_lv_nmos w=50.9u l=0.13u ng=21 as=10.03p ad=10.03p ps=61.6u pd=61.6u $ same as XMT22
+XRTG32 t2p gt32 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG22
+XRTA32 t2n sa32 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA22
+XRTB32 t2n sb32 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB22
 
 * CELL 4
-XCEA4 a4 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA1
-XCEB4 b4 gnd cap_cmim w=1.16u l=1.16u                            $ same as XCEA4
-XCSA4 a4 b4 cap_cmim w=5.65u l=5.65u                             $ half of 97.8 fF fixed Cs, bank and line coupling make up 112 fF
-XCSAP4 b4 gnd cparasitic c=1.09f                                 $ bottom plate on line 2
-XCSB4 b4 a4 cap_cmim w=5.65u l=5.65u                             $ same as XCSA4, facing the other way
-XCSBP4 a4 gnd cparasitic c=1.09f                                 $ bottom plate on line 1
-XCTA40 a4 sa40 cap_cmim w=2.53u l=2.53u                          $ same as XCTA10
-XCTAP40 sa40 gnd cparasitic c=0.51f                              $ same as XCTAP10
-XCTB40 b4 sb40 cap_cmim w=2.53u l=2.53u                          $ same as XCTB10
-XCTBP40 sb40 gnd cparasitic c=0.51f                              $ same as XCTBP10
-XMT40 sa40 gt40 sb40 gnd sg13_lv_nmos w=7.2u l=0.13u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u $ same as XMT10
+* Cell 4 carries 19 fF more fixed Cs than cell 1. At tt it hardly moves the
+* quadrature, but it narrows the corner spread by 1.5 deg and lifts the split
+* 0.35 to 0.46 dB, most at ff_cold, where the quads' AM-PM (about 7 deg/dB in the
+* channel) turns the split into IF phase.
+XCEA4 a4 gnd cap_cmim w=1.36u l=1.36u                            $ 3.0 fF, sets the match and split at the isolated end
+XCEB4 b4 gnd cap_cmim w=1.36u l=1.36u                            $ same as XCEA4
+XCSA4 a4 b4 cap_cmim w=6.35u l=6.35u                             $ half of 123.0 fF fixed Cs
+XCSAP4 b4 gnd cparasitic c=1.22f                                 $ bottom plate on line 2
+XCSB4 b4 a4 cap_cmim w=6.35u l=6.35u                             $ same as XCSA4, facing the other way
+XCSBP4 a4 gnd cparasitic c=1.22f                                 $ bottom plate on line 1
+XCTA40 a4 sa40 cap_cmim w=1.91u l=1.91u                          $ same as XCTA10
+XCTAP40 sa40 gnd cparasitic c=0.37f                              $ same as XCTAP10
+XCTB40 b4 sb40 cap_cmim w=1.91u l=1.91u                          $ same as XCTB10
+XCTBP40 sb40 gnd cparasitic c=0.37f                              $ same as XCTBP10
+XMT40 sa40 gt40 sb40 gnd sg13_lv_nmos w=5.5u l=0.13u ng=3 as=1.32p ad=1.32p ps=8.773u pd=8.773u $ same as XMT10
 XRTG40 t0n gt40 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG10
 XRTA40 t0p sa40 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA10
 XRTB40 t0p sb40 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB10
-XCTA41 a4 sa41 cap_cmim w=3.50u l=3.50u                          $ same as XCTA11
-XCTAP41 sa41 gnd cparasitic c=0.67f                              $ same as XCTAP11
-XCTB41 b4 sb41 cap_cmim w=3.50u l=3.50u                          $ same as XCTB11
-XCTBP41 sb41 gnd cparasitic c=0.67f                              $ same as XCTBP11
-XMT41 sa41 gt41 sb41 gnd sg13_lv_nmos w=14.4u l=0.13u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u $ same as XMT11
+XCTA41 a4 sa41 cap_cmim w=2.62u l=2.62u                          $ same as XCTA11
+XCTAP41 sa41 gnd cparasitic c=0.50f                              $ same as XCTAP11
+XCTB41 b4 sb41 cap_cmim w=2.62u l=2.62u                          $ same as XCTB11
+XCTBP41 sb41 gnd cparasitic c=0.50f                              $ same as XCTBP11
+XMT41 sa41 gt41 sb41 gnd sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ same as XMT11
 XRTG41 t1n gt41 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG11
 XRTA41 t1p sa41 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA11
 XRTB41 t1p sb41 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB11
-XCTA42 a4 sa42 cap_cmim w=4.90u l=4.90u                          $ same as XCTA12
-XCTAP42 sa42 gnd cparasitic c=0.94f                              $ same as XCTAP12
-XCTB42 b4 sb42 cap_cmim w=4.90u l=4.90u                          $ same as XCTB12
-XCTBP42 sb42 gnd cparasitic c=0.94f                              $ same as XCTBP12
-XMT42 sa42 gt42 sb42 gnd sg13_lv_nmos w=28.8u l=0.13u ng=4 as=7.632p ad=5.472p ps=45.32u pd=30.32u $ same as XMT12
+XCTA42 a4 sa42 cap_cmim w=3.83u l=3.83u                          $ same as XCTA12
+XCTAP42 sa42 gnd cparasitic c=0.74f                              $ same as XCTAP12
+XCTB42 b4 sb42 cap_cmim w=3.83u l=3.83u                          $ same as XCTB12
+XCTBP42 sb42 gnd cparasitic c=0.74f                              $ same as XCTBP12
+XMT42 sa42 gt42 sb42 gnd sg13_lv_nmos w=27.2u l=0.13u ng=11 as=5.539p ad=5.539p ps=34.15u pd=34.15u $ same as XMT12
 XRTG42 t2n gt42 gnd rppd w=0.5u l=20u b=0                        $ same as XRTG12
 XRTA42 t2p sa42 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA12
 XRTB42 t2p sb42 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB12

@@ -4,10 +4,11 @@ import subprocess
 import sys
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import pytest
 
-from nereid.hybrid import Design, ladder
+from nereid.hybrid import Design, ladder, line_capacitance
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = tomllib.loads((ROOT / "tests/fixtures/trd_coupler_table1.toml").read_text())
@@ -91,6 +92,136 @@ def test_factor_of_two_slip_is_caught(name, factor):
     values[name] *= factor
     assert not meets_limits(centre_loaded(PLAN, values))
     assert values[name] != pytest.approx(PLAN[KEYS[name]], abs=rounding(PLAN[KEYS[name]]))
+
+
+# TRIM BANK
+# The bank of the hybrid deck, typed in. A MIM is the kit's cap_cmim at the deck's
+# w = l (1.5 fF/um^2 and 40 aF/um of edge). Coff is the drain-to-source capacitance
+# of the off switch at tt and 30 GHz, from one ngspice run of the kit's sg13_lv_nmos
+# with the deck's junction areas and its 10 kohm rppd on gate, drain and source.
+
+class Bit(NamedTuple):
+    side_um: float
+    width_um: float
+    fingers: int
+    coff_ff: float
+
+
+END_BANK = (                                          # cells 1 and 4
+    Bit(1.91, 5.5, 3, 0.796),
+    Bit(2.62, 10.0, 5, 1.446),
+    Bit(3.83, 27.2, 11, 3.942),
+)
+INNER_BANK = (                                        # cells 2 and 3
+    Bit(2.62, 10.3, 5, 1.495),
+    Bit(3.58, 18.7, 7, 2.750),
+    Bit(5.23, 50.9, 21, 7.320),
+)
+BANKS = (END_BANK, INNER_BANK, INNER_BANK, END_BANK)
+FIXED_SIDE_UM = (5.83, 5.72, 5.75, 6.35)              # XCSA and XCSB of each cell
+DECK = ROOT / "spice/trd_hybrid.sp"
+
+
+def cmim(side_um):
+    return 1.5 * side_um ** 2 + 0.16 * side_um
+
+
+def between(bit, on, scale=1.0):
+    """Capacitance between the lines of one bit in fF: an on bit is its MIM pair in
+    series, an off bit is MIM, Coff and MIM in series."""
+    mim = scale * cmim(bit.side_um)
+    return mim / 2 if on else 1 / (2 / mim + 1 / bit.coff_ff)
+
+
+def bank_cs(code, symmetric=False, slip=None):
+    """Cs of each cell at a code, in F. Cells 1 and 3 take the bits and cells 2 and 4
+    the complements, unless symmetric. slip = (cells, bit, factor) scales that bit's
+    MIMs in the cells given."""
+    _, coupling = line_capacitance(PLAN["ze_ohm"], PLAN["zo_ohm"], PLAN["cells"],
+                                   PLAN["theta_deg"], PLAN["frequency_hz"])
+    values = []
+    for cell, bank in enumerate(BANKS, start=1):
+        total = 2 * cmim(FIXED_SIDE_UM[cell - 1])
+        for index, bit in enumerate(bank):
+            on = bool(code >> index & 1)
+            if cell in (2, 4) and not symmetric:
+                on = not on
+            scale = slip[2] if slip and index == slip[1] and cell in slip[0] else 1.0
+            total += between(bit, on, scale)
+        values.append(total * 1e-15 - coupling)       # the deck's capacitors include the line coupling
+    return values
+
+
+def code_curve(symmetric=False, slip=None):
+    design = Design(PLAN["ze_ohm"], PLAN["zo_ohm"], PLAN["ce_ff"] * 1e-15, PLAN["cs_ff"] * 1e-15)
+    return [ladder(design, PLAN["cells"], PLAN["theta_deg"], PLAN["frequency_hz"], PLAN["z0_ohm"],
+                   cs_cells=bank_cs(code, symmetric, slip)) for code in range(8)]
+
+
+def steps(curve):
+    phases = [response.phase_deg for response in curve]
+    return [b - a for a, b in zip(phases, phases[1:])]
+
+
+def even_steps(curve):
+    rises = steps(curve)
+    return min(rises) > 0 and max(rises) <= 1.2 * min(rises)
+
+
+def span(curve):
+    return curve[7].phase_deg - curve[0].phase_deg
+
+
+def test_bank_follows_the_deck():
+    deck = DECK.read_text()
+
+    def value(pattern, name):
+        found = re.search(pattern, deck, re.M)
+        assert found, name
+        return found.groups()
+
+    def side(name):
+        w, l = value(rf"^{name} \S+ \S+ cap_cmim w=([0-9.]+)u l=([0-9.]+)u", name)
+        assert w == l, name
+        return float(w)
+
+    for cell, bank in enumerate(BANKS, start=1):
+        assert side(f"XCSA{cell}") == side(f"XCSB{cell}") == FIXED_SIDE_UM[cell - 1]
+        for index, bit in enumerate(bank):
+            name = f"{cell}{index}"
+            assert side(f"XCTA{name}") == side(f"XCTB{name}") == bit.side_um
+            width, fingers = value(rf"^XMT{name} .* sg13_lv_nmos w=([0-9.]+)u l=0.13u ng=(\d+) ", name)
+            assert (float(width), int(fingers)) == (bit.width_um, bit.fingers)
+
+
+def test_bank_reset_code_splits_in_quadrature():
+    assert meets_limits(code_curve()[4])
+
+
+def test_bank_steps_are_even():
+    curve = code_curve()
+    assert even_steps(curve), steps(curve)
+    assert 8 < span(curve) < 12
+
+
+def test_symmetric_bank_hardly_moves_the_phase():
+    assert abs(span(code_curve(symmetric=True))) < 0.15 * span(code_curve())
+
+
+@pytest.mark.parametrize("bit", [0, 1, 2])
+@pytest.mark.parametrize("factor", [2, 0.5])
+def test_bank_slip_is_caught(bit, factor):
+    curve = code_curve(slip=((1, 2, 3, 4), bit, factor))
+    assert not (even_steps(curve) and meets_limits(curve[4]))
+
+
+# Halving the LSB of one end cell alone keeps the steps within 20 %, so slips in a
+# single cell are checked with the MIM doubled.
+@pytest.mark.parametrize("cell", [1, 2, 3, 4])
+@pytest.mark.parametrize("bit", [0, 1, 2])
+def test_bank_slip_in_one_cell_is_caught(cell, bit):
+    curve = code_curve(slip=((cell,), bit, 2))
+    assert not (even_steps(curve) and meets_limits(curve[4]))
 
 
 # ARGUMENTS

@@ -22,12 +22,15 @@ def write_level(folder, level, gain_i_db, gain_q_db, lo_amplitude, step=0.5e-12)
     np.savetxt(folder / f"mixer_lo_{level}", table)
 
 
-def write_curve(folder, slope_low, slope_high):
+def write_curve(folder, slope_low, slope_high, slope_low_q=None):
     lows = {"0.2": 0.2, "0.28": 0.28}
     highs = {"0.32": 0.32, "0.4": 0.4}
+    if slope_low_q is None:
+        slope_low_q = slope_low
     for level, amplitude in lows.items():
         gain = 16 + slope_low * 20 * math.log10(amplitude / 0.2)
-        write_level(folder, level, gain, gain - 0.5, amplitude)
+        gain_q = 15.5 + slope_low_q * 20 * math.log10(amplitude / 0.2)
+        write_level(folder, level, gain, gain_q, amplitude)
     for level, amplitude in highs.items():
         gain = 17 + slope_high * 20 * math.log10(amplitude / 0.32)
         write_level(folder, level, gain, gain - 0.5, amplitude)
@@ -48,6 +51,13 @@ def test_slope_sign_follows_the_gain(tmp_path):
     write_curve(tmp_path, -0.2, 0.1)
     result = mixer.figures(tmp_path)
     assert result["lo_slope_db_per_db"] == pytest.approx(-0.2, abs=0.01)
+
+
+@pytest.mark.parametrize("slope_i, slope_q", [(0.12, 0.27), (0.27, 0.12)])
+def test_slope_takes_the_worse_core(tmp_path, slope_i, slope_q):
+    write_curve(tmp_path, slope_i, 0.05, slope_q)
+    result = mixer.figures(tmp_path)
+    assert result["lo_slope_db_per_db"] == pytest.approx(0.27, abs=0.01)
 
 
 def test_missing_level_fails(tmp_path):

@@ -87,7 +87,9 @@ Other targets:
 
 ## Trim procedure
 
-The code is chosen for each process corner at 2.5 V and 27 C without mismatch, then held at the corner's own supply and temperature and in every mismatch sample. The search measures A = B = 0 and A = B = 7, interpolates the half step (a pair with A and B one code apart) nearest the zero of the quadrature error, and measures it. The crossing of the three measured points then picks the pair, so the half step follows the sign of the residual even on a bowed code curve. That is at most three search runs, the two end codes side by side and all three at a 1 ps step, and one held run at the corner's conditions at the bench's own step, whose phase error and imbalance are the trim bench's figures.
+The code is chosen for each process corner at 2.5 V and 27 C without mismatch, then held at the corner's own supply and temperature and in every mismatch sample. The search measures A = B = 0 and A = B = 7, interpolates the half step (a pair with A and B one code apart) nearest the zero of the quadrature error, and measures it. The crossing of the three measured points then picks the pair, so the half step follows the sign of the residual even on a bowed code curve. That is at most three search runs and one held run at the corner's conditions, whose phase error and imbalance are the trim bench's figures.
+
+The search runs only rank the codes, so they are short: RF at 30.5 GHz gives a 500 MHz IF, whose two cycles are recorded after 1 ns of settling, at a 1 ps step, and the two end codes run side by side. The LO quadrature does not depend on the IF. On one netlist at tt the short runs read within 0.05 deg of the full 100 MHz record at the same step, for a quarter of its CPU time (see the design failures). The held run is the channel bench itself, with its 100 MHz IF, 20 ns record and 0.2 ps step.
 
 ## Simulation notes
 

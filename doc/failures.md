@@ -30,6 +30,11 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Even-mode load above its allowance.** The first bank was sized for 17 fF of even-mode load a line and cell, but at 30 GHz it reads 18.3 fF, because the capacitance of the rppd bias resistors at the switch nodes was left out of the sum. Fix: the bank's budget counts the bias resistors' capacitance.
 - **Channel code not set from the command line.** `signoff sim ... --at code_a=7` left the channel deck at code 4, because the deck fixes the code on its own `.param` line. Fix: scratch runs rewrite that line, as the trim bench does.
 - **A vector named `ge` fails.** ngspice reads `ge` in a `let` expression as the comparison operator. Fix: other vector names.
+- **Uneven steps and a moving split at ss_hot and ss_cold.** With equal banks in every cell, hybrid_ac read a step ratio of 1.42 and a split change of 0.44 dB at ss_hot. About 0.23 dB of that came from the on switches, whose Q falls to 8 or 9 when hot, so the pattern of their loss between cells 1, 3 and 2, 4 moves the split to first order; the rest comes from the capacitance change itself, because the real ports break the ladder's symmetry. Fix: wider MSB switches (about 1.2 um of width per fF of MIM), the end cells' banks at 0.54 of the inner ones, and the fixed Cs set cell by cell. Step ratio at most 1.18 and split change at most 0.21 dB at the four corners.
+- **Half end banks lost the reach.** A bank with half banks in the end cells met both rows but read only 84.6 deg at code 7 in the channel at ff_cold. Its split fell with the code there, and the quads turn split into IF phase at about 7 deg per dB at ff_cold, so the hybrid's quadrature alone did not predict the channel. Fix: cell 4 carries 19 fF more fixed Cs than cell 1, which lifts the split at ff_cold and narrows the corner spread by 1.5 deg.
+- **Unequal end banks failed the ladder test.** A bank with different banks in cells 1 and 4 met the rows and the reach, but switching it alike in all cells moved the ladder's quadrature almost as far as the trim itself. The ladder's sensitivities are mirror-odd, so symmetric switching stays small only with equal banks in cells 1 and 4 and in cells 2 and 3. Fix: mirrored banks.
+- **Bit inverter outputs are not AC ground.** Treating them as ground in a bank model moved the quadrature by 0.27 deg and the split by 0.06 dB. Fix: the model includes the inverters' output admittance.
+- **Port admittances wrong through large coupling capacitors.** Characterisation decks that drove each port through a 1 F capacitor gave admittances up to 10 % off. Fix: drive each port with a voltage source at its DC level.
 - **`compose ... values` misreads a leading minus sign.** Fix: the bench offsets each entry by 1000 and subtracts it afterwards.
 - **Paper's Table 1 not matched at K = -3 dB.** The table's Ze 89.4 ohm and Cs 201.5 fF come out only with k = 1/sqrt(2), the exact half-power point (K = -3.0103 dB). Fix: the calculator takes K as given, and the test passes -3.0103 dB for the paper's case.
 
@@ -47,7 +52,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Mixer LO slope
 
 - **Slope at the weakest bench drive over 0.25 dB per dB at ss_hot.** Raising vbase by 0.1 V lowered the transconductors' Vce and moved the slope between 0.2 and 0.28 V of LO from 0.229 to 0.264 dB per dB at ss_hot. Fix: quads of Nx=3. At ss_hot `mixer_lo` read 0.50 dB per dB with Nx=1, 0.264 with Nx=2, 0.211 with Nx=3 and 0.194 with Nx=4. Nx=3 was taken, since Nx=4 loads the LO ports with a third more capacitance for 0.02 dB per dB.
-- **Slope over the limit again on the extracted cores.** With the drawn unit array the slope at ss_hot rose from 0.195 to 0.297 dB per dB (0.160 at tt). Each emitter net now carries 46 fF, since every transconductor's units span the whole array, and the quads switch more slowly at the weakest drive. Not fixed; the row is listed as open.
+- **Slope over the limit again on the extracted cores.** With the drawn unit array the slope at ss_hot rose from 0.195 to 0.297 dB per dB (0.160 at tt). Each emitter net carried 46 fF, about 19 fF of it sidewall to the emitter band's shields 0.4 um away and 5 fF from collector wires and drops that crossed the whole band. The schematic core with 46.5 fF added to each emitter net read 0.273, and the extracted core with its emitter wiring removed read 0.217, so the emitter load is the main cause (about 0.002 dB per dB per fF). The 0.5 ps step read 0.2955, so the bench's 1 ps step is not the cause.
+- **Emitter routes redrawn, still over.** Shields at 1.5 um, 0.8 um tracks in the order emip, emqp, emqn, emin, so that each collector wire and drop ends at its own track, and tracks trimmed to their taps cut the emitter nets to 26 to 30 fF and the slope at ss_hot to 0.266. Widening the tail band (tail wiring 52 to 38 fF) moved it by 0.0003, and moving the quad drops off the base stubs left the LO to emitter coupling at 0.73 fF, so both were reverted. In scratch runs on the redrawn wiring, four Nx=1 units a transconductor instead of eight read 0.234 (1.35 dB less IF gain), four Nx=2 units 0.263, Nx=4 quads 0.258 and Nx=2 quads 0.312. The emitter area, not the unit count, sets it. Not fixed; the row stays open with its best figure, 0.266.
+- **Slope judged on the I core only.** The bench's slope took the I gains alone. Fix: it takes the larger of the I and Q slopes; on the redrawn core they read 0.2658 and 0.2661.
+- **Scratch decks stopped at the rppd model.** A deck copied out of a signoff run did not load the OSDI models. Fix: point `SPICE_USERINIT_DIR` at that run's `spice/` folder.
 
 ## I/Q amplitude imbalance
 
