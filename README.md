@@ -13,7 +13,7 @@ The LO buffer carries a series trap at 90 GHz on each output, because its third 
  trim_a[2:0] ──► hybrid A bank      trim_b[2:0] ──► hybrid B bank
 ```
 
-The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits and those of cells 2 and 4 take their complements. The total Cs stays constant, so each code step moves the quadrature by about 1.1 degrees with little change of the split.
+The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits and those of cells 2 and 4 take their complements. The total Cs stays constant, so each code step moves the quadrature by about 1.2 degrees with little change of the split. The banks are mirrored, with the end cells' banks at 0.54 of the inner cells' and the MSB switches widest, because the on switches' loss moves the split when they are hot. Switching all cells alike then hardly moves the quadrature.
 
 ## Results
 
@@ -109,11 +109,11 @@ The trim bench runs its three search runs at a 1 ps step, because they only rank
 
 ![iq_mixer_core](doc/iq_mixer_core.png)
 
-`layout/iq_mixer_core.py` draws both cores in one cell of 109.9 by 73.1 um from the kit's npn13G2 and rppd cells, with no router. From top to bottom:
+`layout/iq_mixer_core.py` draws both cores in one cell of 109.9 by 81.05 um from the kit's npn13G2 and rppd cells, with no router. From top to bottom:
 
 - the vcc track and the four 300 ohm IF loads (RLIP, RLQP, RLQN, RLIN) between dummy resistors;
 - the quad row, dummy, XQ3, XQ4, XQ9, XQ10, XQ11, XQ12, XQ5, XQ6, dummy, so the I and Q pairs run I, Q, Q, I;
-- a shielded band of the four emitter nets (emip, emin, emqp, emqn), labelled in the top cell for the channel's peak-Vce probes;
+- a shielded band of the four emitter nets in the order emip, emqp, emqn, emin, labelled in the top cell for the channel's peak-Vce probes. Each collector wire and quad drop ends at its own track, and the shields stand 1.5 um off, which holds each emitter net to 26 to 30 fF;
 - the LO band, whose four Metal3 tracks are equal in length and leave on the left edge;
 - two rows of transconductor units, each column two units of one device, in the order XQ1 XQ7 XQ8 XQ2 XQ2 XQ8 XQ7 XQ1 twice between dummy columns, so every device's centroid lies at the array's centre;
 - the RF band and the tail band.
