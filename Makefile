@@ -15,7 +15,7 @@ JOBS ?= 2
 all: check
 
 # SET-UP
-# numpy and pytest come from PyPI; ngspice, signoff and the PDK are part of the machine.
+# numpy, pytest and matplotlib come from PyPI; ngspice, signoff, the flow and the PDK are part of the machine.
 SETUP := build/setup.stamp
 
 $(SETUP): requirements.txt
@@ -79,8 +79,9 @@ layout:
 crossings: $(SETUP) layout
 	crossings/run.sh $(JOBS)
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)"; exit 1
+# SIGNOFF_DIR names another sign-off folder, build/signoff by default
+datasheet: $(SETUP)
+	$(PYTHON) -m nereid.datasheet $(SIGNOFF_DIR)
 
 clean:
 	rm -rf build/signoff

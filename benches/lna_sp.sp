@@ -67,6 +67,7 @@ let mu_least = vecmin(mu)
 let s11_30 = db(s11[116])
 echo "s11_db = $&s11_30"
 echo "mu_min = $&mu_least"
+wrdata lna_s11_sweep s11
 
 * gain into the mixer alone
 * The output ports are lifted off and the input is driven differentially.

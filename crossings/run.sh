@@ -1,33 +1,39 @@
 #!/usr/bin/env bash
-# Usage: [BENCHES="..."] crossings/run.sh [JOBS]. Logs go to build/crossings/CASE.log.
+# Usage: [BENCHES="..."] [CASES="..."] crossings/run.sh [JOBS]. Logs go to
+# build/crossings/CASE.log. CASES picks some of the six cases (default all), so
+# that each case can run in a process of its own.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 jobs=${1:-2}
-benches="${BENCHES:-lna_sp lna_noise hybrid_ac mixer_lo channel}"
+benches="${BENCHES:-lna_sp lna_noise hybrid_ac mixer_lo channel trim}"
+cases="${CASES:-ss_cold_high ff_hot_low hbt_wcs_passive_bcs hbt_bcs_passive_wcs 9:ss_hot 17:ff_cold}"
 out=build/crossings
 mkdir -p "$out"
 
 # A missed row makes signoff sim exit non-zero. Every case still runs, and
-# the script fails at the end.
+# the script fails at the end. The crossings are corner runs, without mismatch
+# samples.
 status=0
 
 # CORNERS OUTSIDE THE SIGN-OFF SET
-for corner in ss_cold_high ff_hot_low hbt_wcs_passive_bcs hbt_bcs_passive_wcs; do
+for corner in $cases; do
+  case "$corner" in *:*) continue ;; esac
   echo "== $corner"
-  signoff sim crossings/nereid_crossings.toml $benches --corner "$corner" -j "$jobs" \
+  signoff sim crossings/nereid_crossings.toml $benches --corner "$corner" --samples 0 -j "$jobs" \
     --out "$out/$corner" 2>&1 | tee "$out/$corner.log" || status=1
 done
 
 # COIL Q
 # Every bare R element in spice/ is the series loss of a coil model, so the
 # copy scales each one by 12/Q.
-for case in 9:ss_hot 17:ff_cold; do
+for case in $cases; do
+  case "$case" in *:*) ;; *) continue ;; esac
   q=${case%%:*}
   corner=${case##*:}
   copy="$out/coil_q$q"
   rm -rf "$copy"
   mkdir -p "$copy"
-  cp -r signoff spice benches nereid "$copy"/
+  cp -r signoff spice benches nereid rtl tb "$copy"/
   mkdir -p "$copy/build/gds"
   cp build/gds/iq_mixer_core.gds "$copy/build/gds/"
   for file in "$copy"/spice/*.sp; do
@@ -35,7 +41,7 @@ for case in 9:ss_hot 17:ff_cold; do
     mv "$file.new" "$file"
   done
   echo "== coil Q $q at $corner"
-  (cd "$copy" && signoff sim signoff/nereid.toml $benches --corner "$corner" -j "$jobs" --out run) \
+  (cd "$copy" && signoff sim signoff/nereid.toml $benches --corner "$corner" --samples 0 -j "$jobs" --out run) \
     2>&1 | tee "$out/coil_q$q.log" || status=1
 done
 exit $status

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 specification, the plan and its locked rows. They worked concrete cases through it by
 hand arithmetic and reported only faults they could show. A second reading of the plan
 and the specification added three cases (R1 to R3 below), and the simulations of the
-channel and of the drawn mixer cores two more (R4 and R5). The table keeps each case
+channel and of the drawn mixer cores two more (R4 and R5), and the model and the trim register two more (R6 and R7). The table keeps each case
 with its severity, what was done about it, and the test or run that covers it now.
 
 .. list-table::
@@ -92,10 +92,12 @@ with its severity, what was done about it, and the test or run that covers it no
      - The model agreement row can pass with a model that is several degrees wrong,
        because each side nulls its own error and the distance from 90 deg is unsigned.
      - serious
-     - ``model_error_deg`` is to be the absolute difference of the signed
-       ``quadrature_deg`` of model and transistors, both at the transistors' chosen
-       code pair and the same corner conditions.
-     - Not built yet: the model is on the pending list with this rule
+     - ``model_error_deg`` is the absolute difference of the signed ``quadrature_deg``
+       of model and transistors, both at the transistors' chosen code pair and the
+       held run's own header.
+     - ``trim`` bench at every corner (row ``model_agreement``), which runs the model's
+       hybrid and LO path blocks beside its held run; ``tests/test_trim.py`` (the
+       difference is taken at the codes that the register loads)
    * - R2
      - The 1.4 V collector-emitter limit was printed but never judged.
      - serious
@@ -107,10 +109,12 @@ with its severity, what was done about it, and the test or run that covers it no
    * - R3
      - The model would trim at the hot or cold corner instead of at 2.5 V and 27 C.
      - serious
-     - The model's pair is to be chosen from block runs at 2.5 V and 27 C for each
-       process corner and then evaluated with the corner's own parameters, as the
-       transistor trim bench already does.
-     - Not built yet: the model is on the pending list with this rule
+     - The model chooses its pair from block runs at 2.5 V and 27 C without mismatch for
+       each process corner, then evaluates it with the corner's own block runs, as the
+       transistor trim bench does.
+     - ``model`` bench at every corner (rows ``image_rejection`` and its stretch), and
+       ``tests/test_model.py`` (a pair chosen from nominal blocks and evaluated with the
+       corner's drifted ones)
    * - R4
      - The LO buffer's third harmonic reaches the hybrid's near-end (loq) port at a third
        of the fundamental, flattens the Q quads' zero crossings, and costs the Q core
@@ -126,3 +130,22 @@ with its severity, what was done about it, and the test or run that covers it no
      - serious
      - Transconductors of eight Nx=1 units and tails of ten, drawn common-centroid.
      - ``core_match`` on the extracted core over 10 samples (row ``core_gain_match``)
+   * - R6
+     - The mixer cores add their own quadrature offset of -1 to -7.5 deg, which a model
+       built from the hybrids' AC transfers and a mixer driven by ideal LO sources misses
+       (+0.2 deg there). It appears only with the LO buffer and the LNA in the run, and
+       with 50 ohm in place of the LNA the model still missed by up to 2.3 deg at
+       ff_cold. Found by the model.
+     - serious
+     - The model's LO path run holds the buffer, both hybrids, the cores and the LNA at
+       code 4, and the model adds the offset that it measures to the hybrids' quadrature.
+     - ``model`` bench (``mixer_offset_deg`` at every corner), row ``model_agreement``
+   * - R7
+     - A register that loads its word in the wrong bit order would set codes that the
+       search did not choose, and the trim rows would judge the wrong pair.
+     - serious
+     - The trim bench shifts its pair through the RTL and holds the codes that the
+       register's pins show.
+     - ``trim_logic`` (row ``logic_bench``, planted fault ``fault_trim_reg_order``),
+       and ``tests/test_trim.py`` (a register that swaps the codes changes the held pair)
+

@@ -1,19 +1,12 @@
 import math
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from nereid import channel, phase
+from nereid import bench, channel, logic, model, phase
 
-ROOT = Path(__file__).resolve().parent.parent
 CODES = 8
 LAST_STEP = 2 * (CODES - 1)     # half steps from A = B = 0 to A = B = 7
-NOMINAL_VDD = 2.5
-NOMINAL_VDDD = 1.2
-NOMINAL_TEMP = 27
 
 # The search only ranks codes, so its runs are short and coarse: RF at 30.5 GHz
 # gives a 500 MHz IF, whose two cycles after 1 ns of settling end at 5 ns, and
@@ -89,61 +82,26 @@ def search(measure):
 
 # CHANNEL RUNS
 
-def nominal_header(text):
-    """The corner's header moved to 2.5 V and 27 C without mismatch."""
-    lines = []
-    for line in text.splitlines():
-        if line.lower().startswith(".lib"):
-            line = re.sub(r"_mismatch\s*$", "", line)
-        elif line.lower().startswith(".temp"):
-            line = f".temp {NOMINAL_TEMP}"
-        elif re.match(r"\.param\s+vdd\s*=", line, re.I):
-            line = f".param vdd={NOMINAL_VDD}"
-        elif re.match(r"\.param\s+vddd\s*=", line, re.I):
-            line = f".param vddd={NOMINAL_VDDD}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def channel_deck(header, netlist, code_a, code_b, search=False):
     """The channel bench with its includes made absolute and the codes set."""
-    body = (ROOT / "benches" / "channel.sp").read_text()
-    body = body.replace("$ROOT", str(ROOT))
-    body, count = re.subn(r"^\.param code_a=\S+ code_b=\S+",
-                          f".param code_a={code_a} code_b={code_b}", body, flags=re.M)
-    if count != 1:
-        raise TrimError("channel bench has no code parameter line")
+    edits = [(r"^\.param code_a=\S+ code_b=\S+", f".param code_a={code_a} code_b={code_b}", "code parameter")]
     if search:
-        edits = (
+        edits += [
             (r"^\.param rf_freq=\S+", f".param rf_freq={SEARCH_RF_FREQ}", "RF frequency"),
             (r"^set record_stop = \S+", f"set record_stop = {SEARCH_STOP:g}", "record end"),
             (r"^tran \S+ \$record_stop 0 \S+$", SEARCH_TRAN, "transient"),
-        )
-        for pattern, line, what in edits:
-            body, count = re.subn(pattern, line, body, flags=re.M)
-            if count != 1:
-                raise TrimError(f"channel bench has no single {what} line")
-    title, rest = body.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
-
-
-def spiceinit():
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {models / name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    return "\n".join(lines) + "\n"
+        ]
+    try:
+        return bench.compose("channel.sp", header, netlist, edits)
+    except bench.BenchError as error:
+        raise TrimError(str(error)) from error
 
 
 def run_channel(folder, header, netlist, code_a, code_b, search=False):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "channel.sp").write_text(channel_deck(header, netlist, code_a, code_b, search))
-    result = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted", log, re.I | re.M):
-        raise TrimError(f"channel run in {folder} failed, see run.log")
+    try:
+        log = bench.run(folder, "channel.sp", channel_deck(header, netlist, code_a, code_b, search))
+    except bench.BenchError as error:
+        raise TrimError(str(error)) from error
     power = re.search(r"^power_mw = (\S+)", log, re.M)
     if power is None:
         raise TrimError(f"channel run in {folder} printed no power")
@@ -157,15 +115,10 @@ def run_channel(folder, header, netlist, code_a, code_b, search=False):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"trim: {missing.args[0]} is not set", file=sys.stderr)
+        folder, header, nominal, netlist = bench.command_paths()
+    except (bench.BenchError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 2
-
-    nominal = folder / "nominal_header.spice"
-    nominal.write_text(nominal_header(header.read_text()))
 
     def run_search(code_a, code_b):
         figures = run_channel(folder / f"search_{code_a}{code_b}", nominal, netlist,
@@ -184,16 +137,31 @@ def main():
                     return ends[(code_a, code_b)].result()
                 return run_search(code_a, code_b)
 
-            (code_a, code_b), _, _ = search(measure)
-        held = run_channel(folder / "held", header, netlist, code_a, code_b)
-    except (TrimError, phase.RecordError) as error:
+            chosen, _, _ = search(measure)
+
+        # The register shifts the pair in, and its pins set the held run's
+        # codes, so the code that it loads is the code that the hybrids see.
+        code_a, code_b = logic.shift(*chosen, folder / "trim_reg")
+
+        # The model's blocks run under the held run's own header beside it.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            held_run = pool.submit(run_channel, folder / "held", header, netlist, code_a, code_b)
+            blocks = pool.submit(model.block_runs, folder / "model", header, netlist, False)
+            held = held_run.result()
+            predicted = model.quadrature(blocks.result()["hybrid"], blocks.result()["lo_path"],
+                                         code_a, code_b)
+    except (TrimError, phase.RecordError, logic.LogicError, bench.BenchError,
+            model.ModelError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
     print(f"code_a = {code_a}")
     print(f"code_b = {code_b}")
+    print(f"quadrature_deg = {held['quadrature_deg']:.4f}")
     print(f"phase_error_deg = {held['phase_error_deg']:.4f}")
     print(f"imbalance_db = {held['imbalance_db']:.4f}")
+    print(f"model_quadrature_deg = {predicted:.4f}")
+    print(f"model_error_deg = {abs(predicted - held['quadrature_deg']):.4f}")
     return 0
 
 

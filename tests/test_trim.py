@@ -1,6 +1,6 @@
 import pytest
 
-from nereid import trim
+from nereid import bench, trim
 from nereid.channel import LO_FREQ, RECORD_START
 
 
@@ -94,7 +94,7 @@ def test_nominal_header_drops_mismatch_and_moves_conditions():
         ".param vdd=2.375",
         ".param vddd=1.08",
     ])
-    text = trim.nominal_header(header)
+    text = bench.nominal_header(header)
     assert ".lib /kit/cornerHBT.lib hbt_wcs\n" in text
     assert ".lib /kit/cornerRES.lib res_wcs\n" in text
     assert ".temp 27\n" in text and ".param vdd=2.5\n" in text and ".param vddd=1.2\n" in text
@@ -139,7 +139,7 @@ def test_search_deck_needs_each_line_once(tmp_path, monkeypatch, missing):
     lines = ["title", ".param code_a=4 code_b=4", ".param rf_freq=30.1e9", ".control",
              "set record_stop = 21n", "tran 0.1p $record_stop 0 0.2p", ".endc"]
     (tmp_path / "benches").mkdir()
-    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
     (tmp_path / "benches" / "channel.sp").write_text("\n".join(lines) + "\n")
     assert len(trim.channel_deck("h", "n", 1, 1, search=True).splitlines()) == len(lines) + 2
     (tmp_path / "benches" / "channel.sp").write_text(
@@ -151,7 +151,7 @@ def test_search_deck_needs_each_line_once(tmp_path, monkeypatch, missing):
         trim.channel_deck("h", "n", 1, 1, search=True)
 
 
-def test_main_runs_the_search_then_holds_the_pair(tmp_path, monkeypatch, capsys):
+def fake_main_runs(tmp_path, monkeypatch, register=lambda a, b: (a, b), model_quadrature=90.6):
     header = tmp_path / "header.spice"
     header.write_text(".temp 125\n.param vdd=2.375\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -164,12 +164,44 @@ def test_main_runs_the_search_then_holds_the_pair(tmp_path, monkeypatch, capsys)
         calls.append((folder.name, code_a, code_b, search, used_header.name))
         error = (curve[code_a] + curve[code_b]) / 2
         return {"quadrature_deg": 90.0 + error, "phase_error_deg": abs(error), "imbalance_db": 0.2}
-    monkeypatch.setattr(trim, "run_channel", fake_run)
 
+    def fake_blocks(folder, used_header, netlist, corner=True):
+        calls.append((folder.name, used_header.name, corner))
+        return {"hybrid": "hybrid", "lo_path": "lo_path"}
+
+    monkeypatch.setattr(trim, "run_channel", fake_run)
+    monkeypatch.setattr(trim.logic, "shift", lambda a, b, folder: register(a, b))
+    monkeypatch.setattr(trim.model, "block_runs", fake_blocks)
+    monkeypatch.setattr(trim.model, "quadrature", lambda hybrid, lo_path, a, b: model_quadrature)
+    return calls
+
+
+def test_main_runs_the_search_then_holds_the_pair(tmp_path, monkeypatch, capsys):
+    calls = fake_main_runs(tmp_path, monkeypatch)
     assert trim.main() == 0
     printed = capsys.readouterr().out
     assert "code_a = 4" in printed and "code_b = 3" in printed     # 0.25 deg against -0.4 at (3, 3)
     searches = [call for call in calls if call[0].startswith("search")]
     assert {call[1:3] for call in searches[:2]} == {(0, 0), (7, 7)}
     assert all(call[3] and call[4] == "nominal_header.spice" for call in searches)
-    assert calls[-1] == ("held", 4, 3, False, "header.spice")
+    assert ("held", 4, 3, False, "header.spice") in calls
+    assert ("model", "header.spice", False) in calls
+    # held at 90.25 deg, model at 90.6 deg
+    assert "model_error_deg = 0.3500" in printed
+
+
+def test_main_holds_the_codes_that_the_register_loads(tmp_path, monkeypatch, capsys):
+    calls = fake_main_runs(tmp_path, monkeypatch, register=lambda a, b: (b, a), model_quadrature=89.0)
+    assert trim.main() == 0
+    printed = capsys.readouterr().out
+    assert "code_a = 3" in printed and "code_b = 4" in printed
+    assert ("held", 3, 4, False, "header.spice") in calls
+    assert "model_error_deg = 1.2500" in printed
+
+
+def test_main_fails_when_the_register_fails(tmp_path, monkeypatch, capsys):
+    def broken(a, b):
+        raise trim.logic.LogicError("trim_a reads x1x, with unknown bits")
+    fake_main_runs(tmp_path, monkeypatch, register=broken)
+    assert trim.main() == 1
+    assert "unknown bits" in capsys.readouterr().err

@@ -52,9 +52,9 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 
 ## Use
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, KLayout, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine these two commands do all the set-up (numpy and pytest from PyPI) and then run:
+On a fresh machine these two commands do all the set-up (numpy, pytest and matplotlib from PyPI) and then run:
 
 ```
 make typ       # the whole channel at typical, with its figures
@@ -71,6 +71,7 @@ Other targets:
 | `make layout` | draws the mixer cores (`build/gds/iq_mixer_core.gds`) and their picture `doc/iq_mixer_core.png` |
 | `make crossings` | the crossing runs outside CI (`JOBS=2`, `BENCHES="..."` to narrow them), logs in `build/crossings` |
 | `make lock` | compares the project's copy of the locked limits with the shared lock |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off in `build/signoff` (`SIGNOFF_DIR=...` for another) |
 
 ## Ports
 
@@ -79,7 +80,7 @@ Other targets:
 | `rfp`, `rfn` | input | 0 V DC outside | 30.1 GHz, -40 dBm from a 100 ohm differential source |
 | `lop`, `lon` | input | 0 V DC outside | 30 GHz, 0 dBm from a 100 ohm differential source |
 | `ifip`, `ifin`, `ifqp`, `ifqn` | output | near 2.05 V at tt | 100 MHz, each pin loaded by 0.5 pF |
-| `trim_a0`..`trim_a2`, `trim_b0`..`trim_b2` | input | 0 or vddd | bit 2 is the MSB, reset code 4 |
+| `trim_a0`..`trim_a2`, `trim_b0`..`trim_b2` | input | 0 or vddd | bit 2 is the MSB, from `trim_reg`, reset code 4 |
 | `iref` | input | about 1.8 V | 100 uA from the bench, into a diode-connected mirror with a beta helper |
 | `vcc` | supply | 2.375 to 2.625 V | |
 | `vddd` | supply | 1.08 to 1.32 V | trim bit inverters only |
@@ -90,6 +91,43 @@ Other targets:
 The code is chosen for each process corner at 2.5 V and 27 C without mismatch, then held at the corner's own supply and temperature and in every mismatch sample. The search measures A = B = 0 and A = B = 7, interpolates the half step (a pair with A and B one code apart) nearest the zero of the quadrature error, and measures it. The crossing of the three measured points then picks the pair, so the half step follows the sign of the residual even on a bowed code curve. That is at most three search runs and one held run at the corner's conditions, whose phase error and imbalance are the trim bench's figures.
 
 The search runs only rank the codes, so they are short: RF at 30.5 GHz gives a 500 MHz IF, whose two cycles are recorded after 1 ns of settling, at a 1 ps step, and the two end codes run side by side. The LO quadrature does not depend on the IF. On one netlist at tt the short runs read within 0.05 deg of the full 100 MHz record at the same step, for a quarter of its CPU time (see the design failures). The held run is the channel bench itself, with its 100 MHz IF, 20 ns record and 0.2 ps step.
+
+## Model
+
+`nereid/model.py` predicts the channel's quadrature, gains, image rejection and noise figure at every code pair from four block runs at the corner, and the `model` bench prints them. Its equations:
+
+- The LO at each core is the sum of the two hybrids' outputs, L_I = U+ h_A,loi(a) - U- h_B,loi(b) and L_Q = U+ h_A,loq(a) - U- h_B,loq(b). U+ and U- are the 30 GHz phasors at the buffer outputs, and h are each hybrid's port voltages over its input voltage at code a or b, with the other hybrid at code 4.
+- The quadrature is arg(L_Q / L_I) plus the cores' own offset, which is the IF quadrature less the LO quadrature of the LO path run.
+- Each gain is the LO path run's gain at code 4, moved along the mixer's slope by the change of that core's LO level in dB, and from 500 MHz to 100 MHz by the IF load's response.
+- The image rejection of an ideal IF quadrature combiner is 10 log10((1 + g^2 + 2g cos e)/(1 + g^2 - 2g cos e)), with g the I/Q amplitude ratio and e the phase error.
+- The noise figure is an estimate from `.noise`. The LNA's noise factor, from `.noise` with the mixer as its load, is added to the mixer's IF output noise with the quads at rest, referred to the 100 ohm source through the conversion gain. ngspice has no periodic noise analysis, so the switching's noise folding is not in it.
+
+| Block run | Deck | Analysis | Gives |
+|---|---|---|---|
+| Hybrids | `benches/model_hybrid.sp` | AC at 30 GHz, buffer, both hybrids and the mixer as loads, each hybrid stepped through codes 0 to 7 | h for both hybrids at every code |
+| LO path | `benches/model_lo.sp` | transient, buffer, both hybrids at code 4, the mixer and the LNA, RF at 30.5 GHz, 5 ns at a 0.2 ps step | U+ and U-, the cores' offset, the gains at code 4 |
+| Mixer | `benches/model_mixer.sp` | transient of the mixer alone at 0.3 and 0.4 V of LO | the gain's slope against LO level for each core |
+| Front end | `benches/model_rf.sp` | `.noise` at 30 GHz and 100 MHz, AC | LNA noise figure and gain, mixer IF noise, IF load at 100 and 500 MHz |
+
+The model follows the production procedure. For each process corner it chooses the pair from the hybrid and LO path runs at 2.5 V and 27 C without mismatch, among the same half steps as the transistor search, and then evaluates that pair with the corner's own runs. The trim bench runs the hybrid and LO path blocks under the held run's own header beside it and prints `model_error_deg`, the absolute difference of the model's and the transistors' signed quadrature at the transistors' chosen pair.
+
+The cores add their own quadrature offset of -1 to -7.5 deg, depending on the corner, and it depends on the LO buffer and the LNA as well as on the cores. With ideal LO sources at the pins the mixer alone read +0.24 deg at tt, and with ideal sources into the two hybrids +0.74 deg, where the channel reads -3.8 deg. The LO path run is therefore the whole channel at code 4 with a short record, and the model's own part is the code dependence of the hybrids, the gain slope, the image rejection and the noise (see the design failures).
+
+## Trim register
+
+`rtl/trim_reg.sv` holds the six trim bits at vddd and resets to code 4 on both hybrids. A word is six `sclk` cycles with `load` low, a2 first, then a1, a0, b2, b1 and b0, followed by one cycle with `load` high. The output register changes only on a load or a reset, so the hybrids never see the bits moving.
+
+| Signal | Direction | Function |
+|---|---|---|
+| `sclk` | input | serial clock, `sdata` and `load` are sampled on its rising edge (timed at 50 MHz) |
+| `sdata` | input | serial data, MSB of hybrid A first |
+| `load` | input | high at one rising edge, the output register takes the shifted word and the shift register holds |
+| `rst_n` | input | asynchronous, active low, both registers go to code 4 on both hybrids; release it while `sclk` is idle |
+| `trim_a[2:0]`, `trim_b[2:0]` | output | the channel's trim pins, bit 2 the MSB |
+
+The testbench `tb/trim_reg_tb.sv` checks the register against a reference model over 5000 random cycles (seed 4711), every code pair on both hybrids, loads without a shift, shifts without a load, and a reset in the middle of a shift. `tb/trim_reg_reset_tb.sv` starts from unknown registers and inputs and counts every x or z output bit during and after reset. Both run in Icarus in the `trim_logic` bench.
+
+`flow/trim_reg/run.sh` runs the kit's stock OpenROAD flow on the register, in a 110 by 110 um die, with the platform's slow and fast Liberty as its two corners and a 5 % derate on both setup and hold in the SDC. The `trim_flow` bench reads the worst slack of both corners and the router's violations from the flow's own reports. The trim bench shifts its chosen pair through the RTL in Icarus, and the codes on the register's pins set the held channel run, so the code that the register loads is the code that the hybrids see. The register is static during the channel's record, so its bits are DC levels there.
 
 ## Simulation notes
 
@@ -128,6 +166,8 @@ Each is a patch applied to a copy of the project by `signoff run`, and must make
 |---|---|---|
 | `fault_lna_match` | `tests/faults/lna_match.patch`, LNA degeneration coils at 6.2 pH in place of 62 pH | row `input_match` on `lna_sp` |
 | `fault_layout_lo_swap` | `tests/faults/layout_lo_swap.patch`, the layout script exchanges the Q core's LO wires | LVS of `iq_mixer_core` |
+| `fault_trim_bank` | `tests/faults/trim_bank.patch`, the bit 1 capacitors of cell 2's bank drawn at the MSB's size | row `trim_step_evenness` on `hybrid_ac`; it also moves the model's image rejection |
+| `fault_trim_reg_order` | `tests/faults/trim_reg_order.patch`, the shift register moves the other way, so every word loads bit-reversed | row `logic_bench` on `trim_logic` |
 
 A slip of the coils to 26 pH (two digits exchanged) was tried first. It still meets the row, at -10.04 dB at ss_hot against -10 dB, so the check is right to pass it, and the 6.2 pH slip was taken instead.
 
@@ -137,9 +177,11 @@ A slip of the coils to 26 pH (two digits exchanged) was tried first. It still me
 |---|---|
 | `spice/` | one subcircuit a block; `iq_mixer` and `nereid_rx` are the included upper levels |
 | `layout/` | the KLayout script that draws `iq_mixer_core` |
+| `rtl/`, `tb/` | the trim register and its Icarus testbenches |
+| `flow/` | the OpenROAD flow set-up of the trim register and the script that runs it |
 | `benches/` | ngspice testbenches |
-| `nereid/` | the hybrid calculator, the phase meter, the channel post-processing and the trim search |
+| `nereid/` | the hybrid calculator, the phase meter, the channel post-processing, the trim search, the model, the trim register's and flow's bench scripts and the datasheet writer |
 | `signoff/` | the sign-off configurations (`nereid`, kind models, and `iq_mixer_core`, kind analog), the locked limits and the pending list |
 | `crossings/` | the crossing corners and the script behind `make crossings` |
 | `tests/` | pytest, with `tests/cases/` for the project's own inputs, `tests/fixtures/` for figures typed in from elsewhere and `tests/faults/` for the planted faults |
-| `doc/` | the design review table, the design failure notes, the crossing runs and the layout picture |
+| `doc/` | the datasheet and its plots, the design review table, the design failure notes, the crossing runs and the layout picture |

@@ -69,3 +69,14 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Core gain match missed under mismatch.** The first layout, with one Nx=4 instance for each transconductor and one Nx=10 instance for each tail, read 0.57 dB of I/Q gain difference at worst over the 10 samples against 0.3 dB. The kit draws one bipolar mismatch per instance whatever its Nx, and +10 % of area on one transconductor moved its core's gain by 0.12 dB (0.11 dB for a tail, 0.002 dB for a quad). Fix: each transconductor is eight Nx=1 units and each tail ten Nx=1 units over a resistor of twice the width, drawn as a common-centroid array. The worst sample then read 0.13 dB on the extracted core.
 - **Stacked rows of different devices coupled rfip to rfin.** The first unit array put the partner device in the upper row of each column, so their base wires ran side by side (12.8 fF between rfip and rfin, 37.5 fF on each RF net). Fix: one device to a column, whose two units share their wires. The RF nets dropped to 22 fF and rfip to rfin to 0.35 fF.
 - **Unequal base-to-collector coupling of the I and Q units.** Each column's base wire ran 2.2 um from the next column's collector wire, and through the pattern the I units picked up coupling of one polarity and the Q units of the other (0.024 dB of offset without mismatch). Fix: grounded Metal2 walls on the shared ring sides, which leave 0.01 dB.
+
+## Model
+
+- **The cores' quadrature offset missing from block runs.** The LO quadrature that the hybrids' AC transfers give matches the 30 GHz fundamentals at the channel's quad pins within 0.2 deg at every corner, but the channel's IF quadrature sits 3.8 deg below it at tt (6.1 at ss_hot, 7.5 at ss_cold, 1.1 at ff_cold). A mixer run with ideal 90 deg LO sources through 50 ohm read +0.24 deg at tt, the same with the LNA in front read +0.24 deg, ideal sources into the two hybrids read +0.74 deg, and ideal sources that replay the channel's own differential LO waveforms at the pins read -0.37 deg. With the LO buffer in the path and 50 ohm RF sources it read -4.4 deg, and the model then missed the channel's quadrature at code 4 by 0.52, 0.79, 0.55 and 2.26 deg at tt, ss_hot, ss_cold and ff_cold. The offset needs both the buffer and the LNA and moves with the corner. The mechanism was not isolated; the common-mode part of the LO at the pins, which the replayed waveforms leave out, is the likeliest path. Fix: the model's LO path run holds the buffer, both hybrids, the cores and the LNA, which puts the model within 0.3 deg of the channel at code 4 at all four corners.
+- **Unsaved source nodes.** The first LO path deck took the RF reference from the source nodes without saving them, and ngspice stopped with "no such vector". Fix: the deck saves them.
+
+## Trim register and its flow
+
+- **PDN-0185 with a 50 um core.** The platform's TopMetal1 straps need a core about 54 um wide. Fix: a 70 by 70 um core in a 110 by 110 um die.
+- **Slow global placement.** OpenMP threads that spin while they wait took global placement of this 33-cell block from 0.5 s to about 30 s on a loaded machine. Fix: `OMP_WAIT_POLICY=PASSIVE` in the flow script, which brought the flow from 111 s to 54 s.
+- **No `sta::find_corner`.** This OpenROAD calls its corners scenes. Fix: the corner report uses `sta::find_scene` and `sta::worst_slack_scene`.
