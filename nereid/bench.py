@@ -45,6 +45,11 @@ def nominal_header(text):
     return "\n".join(lines) + "\n"
 
 
+def is_mismatch_sample(text):
+    """Whether a header loads the kit's mismatch libraries."""
+    return any(re.match(r"\.lib\s.*_mismatch\s*$", line, re.I) for line in text.splitlines())
+
+
 def command_paths():
     """Run folder, corner header and netlist of a command bench, and its nominal header.
 

@@ -143,13 +143,21 @@ def main():
         # codes, so the code that it loads is the code that the hybrids see.
         code_a, code_b = logic.shift(*chosen, folder / "trim_reg")
 
-        # The model's blocks run under the held run's own header beside it.
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            held_run = pool.submit(run_channel, folder / "held", header, netlist, code_a, code_b)
-            blocks = pool.submit(model.block_runs, folder / "model", header, netlist, False)
-            held = held_run.result()
-            predicted = model.quadrature(blocks.result()["hybrid"], blocks.result()["lo_path"],
-                                         code_a, code_b)
+        # The model's blocks run under the held run's own header beside it. Each
+        # deck draws the kit's mismatch in its own instance order, so in a
+        # mismatch sample the blocks would not hold the channel's sample, and
+        # the model is left out there.
+        if bench.is_mismatch_sample(header.read_text()):
+            held = run_channel(folder / "held", header, netlist, code_a, code_b)
+            predicted = None
+            print("trim: the model is left out of a mismatch sample", file=sys.stderr)
+        else:
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                held_run = pool.submit(run_channel, folder / "held", header, netlist, code_a, code_b)
+                blocks = pool.submit(model.block_runs, folder / "model", header, netlist, False)
+                held = held_run.result()
+                predicted = model.quadrature(blocks.result()["hybrid"], blocks.result()["lo_path"],
+                                             code_a, code_b)
     except (TrimError, phase.RecordError, logic.LogicError, bench.BenchError,
             model.ModelError) as error:
         print(f"trim: {error}", file=sys.stderr)
@@ -160,8 +168,9 @@ def main():
     print(f"quadrature_deg = {held['quadrature_deg']:.4f}")
     print(f"phase_error_deg = {held['phase_error_deg']:.4f}")
     print(f"imbalance_db = {held['imbalance_db']:.4f}")
-    print(f"model_quadrature_deg = {predicted:.4f}")
-    print(f"model_error_deg = {abs(predicted - held['quadrature_deg']):.4f}")
+    if predicted is not None:
+        print(f"model_quadrature_deg = {predicted:.4f}")
+        print(f"model_error_deg = {abs(predicted - held['quadrature_deg']):.4f}")
     return 0
 
 

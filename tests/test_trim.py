@@ -151,9 +151,10 @@ def test_search_deck_needs_each_line_once(tmp_path, monkeypatch, missing):
         trim.channel_deck("h", "n", 1, 1, search=True)
 
 
-def fake_main_runs(tmp_path, monkeypatch, register=lambda a, b: (a, b), model_quadrature=90.6):
+def fake_main_runs(tmp_path, monkeypatch, register=lambda a, b: (a, b), model_quadrature=90.6,
+                   header_text=".temp 125\n.param vdd=2.375\n"):
     header = tmp_path / "header.spice"
-    header.write_text(".temp 125\n.param vdd=2.375\n")
+    header.write_text(header_text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
@@ -205,3 +206,18 @@ def test_main_fails_when_the_register_fails(tmp_path, monkeypatch, capsys):
     fake_main_runs(tmp_path, monkeypatch, register=broken)
     assert trim.main() == 1
     assert "unknown bits" in capsys.readouterr().err
+
+
+def test_main_leaves_the_model_out_of_a_mismatch_sample(tmp_path, monkeypatch, capsys):
+    sample = "* tt sample 3\n.lib /kit/cornerHBT.lib hbt_typ_mismatch\n.temp 27\n"
+    calls = fake_main_runs(tmp_path, monkeypatch, header_text=sample)
+    assert trim.main() == 0
+    printed = capsys.readouterr().out
+    assert "phase_error_deg = 0.2500" in printed and "model_error_deg" not in printed
+    assert ("held", 4, 3, False, "header.spice") in calls
+    assert not [call for call in calls if call[0] == "model"]
+
+
+def test_mismatch_sample_is_told_by_its_libraries():
+    assert bench.is_mismatch_sample(".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.temp 27")
+    assert not bench.is_mismatch_sample(".lib /kit/cornerMOSlv.lib mos_tt\n* mos_tt_mismatch is not loaded")

@@ -17,38 +17,57 @@ The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits 
 
 ## Results
 
-The mixer cores are drawn and extracted, and every figure below comes from simulations of the extracted cores with the rest of the channel as schematics. No figure comes from the model, which is not built yet. The runs are named in the last column:
-
-- run A is `.ci/run` in a fresh clone of commit 5c28e26. It was stopped after its channel runs and the layout's sign-off, before its trim benches finished, because the session's time ran out. Its circuits and benches are those of the current commit, which changes only the trim search (below).
-- run B is `signoff sim signoff/nereid.toml lna_sp lna_noise hybrid_ac --corner tt,ss_hot,ss_cold,ff_cold` on the current commit.
-- run C is `signoff sim signoff/nereid.toml mixer_lo --corner ss_hot,tt` on the current commit.
+Every figure below comes from run D, `.ci/run` in a clean clone of commit 0b3f0ee with an empty HOME, which took 1315 s on the 8-core machine and ended SIGNOFF PASS for `iq_mixer_core` and SIGNOFF OPEN for `nereid`, with only the pending row `mixer_lo_slope` missed. The last column gives each figure's source. "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics, "schematic" a bench without the cores' extraction, and "model" the Python model. The commit after it only leaves the model out of the trim bench's mismatch samples (see the model's section).
 
 At the reset code 4 on both hybrids:
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Quadrature, Q lag behind I | 90.18 deg | 94.42 deg | 92.20 deg | 86.12 deg | 45 to 135 deg | A |
-| Conversion gain, I / Q | 27.35 / 27.17 dB | 21.24 / 21.06 dB | 28.91 / 28.68 dB | 30.98 / 30.94 dB | at least 14 dB | A |
-| I/Q amplitude imbalance | 0.18 dB | 0.18 dB | 0.23 dB | 0.05 dB | reported only before trim | A |
-| LO fundamental at the I / Q quads | 0.359 / 0.357 V | 0.338 / 0.327 V | 0.396 / 0.387 V | 0.341 / 0.336 V | at least 0.32 V (plan) | A |
-| Supply power | 62.4 mW | 54.7 mW | 60.7 mW | 65.9 mW | at most 82 mW at tt | A |
-| Peak Vce, devices whose base cannot sink | 1.03 V | 1.00 V | 1.12 V | 1.09 V | at most 1.4 V (project row) | A |
-| LNA input S11, differential 100 ohm | -42.7 dB | -16.8 dB | -25.6 dB | -16.0 dB | at most -10 dB | B |
-| LNA noise figure at 30 GHz | 2.71 dB | 4.24 dB | 2.45 dB | 1.81 dB | at most 6 dB | B |
-| LNA stability factor mu, 1 to 100 GHz | 1.166 | 1.166 | 1.167 | 1.166 | above 1 | B |
-| Hybrid quadrature at codes 0 / 4 / 7 | 88.5 / 93.8 / 97.4 deg | 91.6 / 98.0 / 101.8 deg | 91.3 / 97.8 / 101.9 deg | 84.9 / 89.2 / 92.4 deg | no limit | B |
-| Largest over smallest code step | 1.20 | 1.42 | 1.37 | 1.09 | at most 1.2 (project row) | B |
-| Split change over the codes | 0.19 dB | 0.44 dB | 0.40 dB | 0.09 dB | at most 0.25 dB (project row) | B |
-| Difference of the I and Q LO port loads | 0.072 fF | 0.072 fF | 0.072 fF | 0.071 fF | at most 1 fF (project row) | B |
-| Mixer IF gain slope, 0.2 to 0.28 V of LO | 0.160 dB/dB | 0.297 dB/dB | | | at most 0.25 dB/dB (project row) | C |
+| Quadrature, Q lag behind I | 90.53 deg | 91.98 deg | 90.15 deg | 89.69 deg | 45 to 135 deg | layout |
+| Conversion gain, I / Q | 27.59 / 27.51 dB | 21.56 / 21.40 dB | 29.16 / 28.95 dB | 31.29 / 31.34 dB | at least 14 dB | layout |
+| I/Q amplitude imbalance | 0.08 dB | 0.17 dB | 0.21 dB | 0.04 dB | reported only before trim | layout |
+| LO fundamental at the I / Q quads | 0.355 / 0.355 V | 0.338 / 0.322 V | 0.394 / 0.380 V | 0.335 / 0.337 V | at least 0.32 V (plan) | layout |
+| Supply power | 62.4 mW | 54.7 mW | 60.7 mW | 65.9 mW | at most 82 mW at tt | layout |
+| Peak Vce, devices whose base cannot sink | 1.04 V | 1.01 V | 1.13 V | 1.10 V | at most 1.4 V (project row) | layout |
+| LNA input S11, differential 100 ohm | -42.7 dB | -16.8 dB | -25.6 dB | -16.0 dB | at most -10 dB | schematic |
+| LNA noise figure at 30 GHz | 2.71 dB | 4.24 dB | 2.45 dB | 1.81 dB | at most 6 dB | schematic |
+| LNA stability factor mu, 1 to 100 GHz | 1.166 | 1.166 | 1.167 | 1.166 | above 1 | schematic |
+| Hybrid quadrature at the quad bases, codes 0 / 4 / 7 | 89.6 / 94.4 / 97.9 deg | 92.3 / 98.2 / 102.1 deg | 92.0 / 97.9 / 101.9 deg | 86.7 / 90.7 / 93.7 deg | no limit | schematic |
+| Largest over smallest code step | 1.10 | 1.18 | 1.16 | 1.05 | at most 1.2 (project row) | schematic |
+| Split change over the codes | 0.06 dB | 0.21 dB | 0.17 dB | 0.15 dB | at most 0.25 dB (project row) | schematic |
+| Difference of the I and Q LO port loads | 0.072 fF | 0.073 fF | 0.073 fF | 0.072 fF | at most 1 fF (project row) | schematic |
+| Mixer IF gain slope, 0.2 to 0.28 V of LO | 0.104 dB/dB | 0.266 dB/dB | 0.083 dB/dB | 0.005 dB/dB | at most 0.25 dB/dB (project row, open) | layout |
 
-The hybrid's quadrature is taken at the quad bases in AC, so it reads 3 to 5 deg above the channel's IF quadrature, which includes the switching of the quads.
+The hybrid's quadrature at the quad bases reads 1 to 8 deg above the channel's IF quadrature, because the cores add an offset of their own (the model's section).
 
-The drawn core alone, in `core_match` with equal LO on both cores, differs by 0.001 to 0.13 dB between its I and Q gains over the 10 mismatch samples at tt, against 0.3 dB (run A, SIGNOFF PASS for `iq_mixer_core`, with DRC clean and LVS matched).
+After trim, with the pair chosen at 2.5 V and 27 C for each process corner and held at the corner's own conditions:
 
-No trim figure is recorded on this netlist yet. The search runs of run A read 84.0 deg at tt, 84.3 deg at ss and 82.1 deg at ff at A = B = 0 (2.5 V, 27 C). Code 4 at the four corners lies between 86.1 and 94.4 deg, inside the span that the hybrid gives from code 0 to code 7 at each corner.
+| Figure | tt | ss_hot | ss_cold | ff_cold | 10 mismatch samples at tt | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Chosen codes A, B | 4, 3 | 4, 4 | 4, 4 | 5, 5 | 4, 3 | | layout |
+| Quadrature | 89.95 deg | 91.98 deg | 90.15 deg | 90.44 deg | 88.73 to 91.08 deg | | layout |
+| Phase error | 0.05 deg | 1.98 deg | 0.15 deg | 0.44 deg | at most 1.27 deg | at most 3 deg (1.5 deg at tt, stretch) | layout |
+| I/Q amplitude imbalance | 0.07 dB | 0.17 dB | 0.21 dB | 0.02 dB | at most 0.31 dB | at most 1 dB | layout |
+| Model's quadrature at the same codes | 89.96 deg | 91.96 deg | 90.42 deg | 90.75 deg | | | model |
+| Model against transistors | 0.01 deg | 0.03 deg | 0.27 deg | 0.31 deg | | at most 1 deg | model and layout |
 
-Rows that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons. On the transistors these are the mixer's LO slope at ss_hot on the extracted cores and the trim bank's step evenness and split change at ss_hot and ss_cold.
+The model, with its own pair chosen from its nominal block runs:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| Chosen codes A, B | 4, 3 | 4, 3 | 4, 3 | 5, 5 | | model |
+| Phase error after trim | 0.04 deg | 1.16 deg | 0.37 deg | 0.75 deg | | model |
+| I/Q amplitude imbalance after trim | 0.08 dB | 0.17 dB | 0.20 dB | 0.05 dB | | model |
+| Image rejection, ideal IF quadrature combiner | 47.1 dB | 37.2 dB | 38.5 dB | 43.0 dB | at least 22 dB (30 dB stretch) | model |
+| Conversion gain, I / Q | 27.36 / 27.29 dB | 21.38 / 21.22 dB | 28.89 / 28.69 dB | 31.14 / 31.19 dB | | model |
+| Channel noise figure, estimate from .noise | 4.45 dB | 8.46 dB | 4.26 dB | 2.63 dB | | model |
+| Cores' own quadrature offset | -3.79 deg | -6.17 deg | -7.47 deg | -1.01 deg | | model's LO path run |
+
+The drawn core alone, in `core_match` with equal LO on both cores, differs by 0.018 to 0.171 dB between its I and Q gains over the 10 mismatch samples at tt, against 0.3 dB, with DRC clean and LVS matched (layout).
+
+The trim register meets its rows in run D: no failure in its testbench, no unknown output bit after reset, 15.119 ns of setup slack and 0.182 ns of hold slack at the worst of the slow and fast corners with the 5 % derate, and no violation left by the router. Every planted fault was caught.
+
+The one specification row still missed is the mixer's LO slope at ss_hot on the extracted cores, 0.266 against 0.25 dB/dB, after three recorded attempts (the design failures). It is listed in `signoff/pending` with its best figure, together with the plan's CPU time of one channel run and the step dependence of the ss_hot gains.
 
 ## Use
 
@@ -109,7 +128,7 @@ The search runs only rank the codes, so they are short: RF at 30.5 GHz gives a 5
 | Mixer | `benches/model_mixer.sp` | transient of the mixer alone at 0.3 and 0.4 V of LO | the gain's slope against LO level for each core |
 | Front end | `benches/model_rf.sp` | `.noise` at 30 GHz and 100 MHz, AC | LNA noise figure and gain, mixer IF noise, IF load at 100 and 500 MHz |
 
-The model follows the production procedure. For each process corner it chooses the pair from the hybrid and LO path runs at 2.5 V and 27 C without mismatch, among the same half steps as the transistor search, and then evaluates that pair with the corner's own runs. The trim bench runs the hybrid and LO path blocks under the held run's own header beside it and prints `model_error_deg`, the absolute difference of the model's and the transistors' signed quadrature at the transistors' chosen pair.
+The model follows the production procedure. For each process corner it chooses the pair from the hybrid and LO path runs at 2.5 V and 27 C without mismatch, among the same half steps as the transistor search, and then evaluates that pair with the corner's own runs. The trim bench runs the hybrid and LO path blocks under the held run's own header beside it and prints `model_error_deg`, the absolute difference of the model's and the transistors' signed quadrature at the transistors' chosen pair. It leaves the model out of a mismatch sample, because each deck draws the kit's mismatch in its own instance order, so the model's blocks would hold a different sample from the channel's. In run D, before this was done, the model missed the samples' quadrature by 0.02 to 1.12 deg, against 0.01 to 0.31 deg at the corners.
 
 The cores add their own quadrature offset of -1 to -7.5 deg, depending on the corner, and it depends on the LO buffer and the LNA as well as on the cores. With ideal LO sources at the pins the mixer alone read +0.24 deg at tt, and with ideal sources into the two hybrids +0.74 deg, where the channel reads -3.8 deg. The LO path run is therefore the whole channel at code 4 with a short record, and the model's own part is the code dependence of the hybrids, the gain slope, the image rejection and the noise (see the design failures).
 
@@ -141,7 +160,7 @@ The testbench `tb/trim_reg_tb.sv` checks the register against a reference model 
 
 One channel run with the extracted cores takes 431 s of CPU at tt at its 0.2 ps step and 391 s at 1 ps, measured side by side at a load of about 4 on the 8-core machine. The device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve. That is almost five times the plan's 90 s, which is listed as open.
 
-The trim bench runs its three search runs at a 1 ps step, because they only rank the codes and the step moves every code's quadrature alike by about 0.1 deg, and it runs the two end codes side by side. The held run keeps the bench's 0.2 ps step. With 14 trim benches and 4 channel runs, CI comes to about 60 channel runs, which we expect at 80 to 100 minutes of wall time on 8 cores, against the 30 minute aim. The whole CI has not been timed on this netlist. On a 2-core machine it would pass the 120 minute limit.
+The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.2 ps step, beside the model's hybrid and LO path blocks. The model bench runs six blocks side by side, and the trim register's flow takes about a minute. Run D, the whole CI on a clean clone, took 1315 s on 8 cores, 1228 s of it in the `nereid` rows, against the 30 minute aim. It has not been timed on a 2-core machine, where we would expect well over an hour.
 
 ## Mixer core layout
 
