@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 specification, the plan and its locked rows. They worked concrete cases through it by
 hand arithmetic and reported only faults they could show. A second reading of the plan
 and the specification added three cases (R1 to R3 below), and the simulations of the
-channel and of the drawn mixer cores two more (R4 and R5), and the model and the trim register two more (R6 and R7). The table keeps each case
+channel and of the drawn mixer cores two more (R4 and R5), the model and the trim register two more (R6 and R7), and the crossing runs two more (R8 and R9). The table keeps each case
 with its severity, what was done about it, and the test or run that covers it now.
 
 .. list-table::
@@ -148,4 +148,19 @@ with its severity, what was done about it, and the test or run that covers it no
        register's pins show.
      - ``trim_logic`` (row ``logic_bench``, planted fault ``fault_trim_reg_order``),
        and ``tests/test_trim.py`` (a register that swaps the codes changes the held pair)
+   * - R8
+     - With coils of Q 9 at ss_hot the trim bank's steps go uneven (ratio 1.20) and its
+       split moves by 0.35 dB over the codes, against 1.2 and 0.25 dB. Found by the
+       crossing runs.
+     - minor
+     - None yet: the phase error and imbalance after trim still hold there (1.87 deg,
+       0.15 dB). Listed as open.
+     - ``make crossings`` (coil Q 9), recorded in the crossing runs' notes
+   * - R9
+     - With slow HBTs and fast passives the search takes codes 7 on both hybrids at
+       2.5 V and 27 C, at the end of the trim range. Found by the crossing runs.
+     - minor
+     - None yet: the phase error after trim is 0.77 deg there. Listed as open, since a
+       bank shifted further down would leave that crossing without span.
+     - ``make crossings`` (``hbt_wcs_passive_bcs``), recorded in the crossing runs' notes
 

@@ -17,7 +17,7 @@ The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits 
 
 ## Results
 
-Every figure below comes from run D, `.ci/run` in a clean clone of commit 0b3f0ee with an empty HOME, which took 1315 s on the 8-core machine and ended SIGNOFF PASS for `iq_mixer_core` and SIGNOFF OPEN for `nereid`, with only the pending row `mixer_lo_slope` missed. The last column gives each figure's source. "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics, "schematic" a bench without the cores' extraction, and "model" the Python model. The commit after it only leaves the model out of the trim bench's mismatch samples (see the model's section).
+Every figure below comes from run E, `.ci/run` in a clean clone of commit 7ea6d76 with an empty HOME, which took 1160 s on the 8-core machine and ended SIGNOFF PASS for `iq_mixer_core` and SIGNOFF OPEN for `nereid`, with only the pending row `mixer_lo_slope` missed. Run D, the same on the commit before (0b3f0ee), gave the same figure for every row. The last column gives each figure's source. "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics, "schematic" a bench without the cores' extraction, and "model" the Python model.
 
 At the reset code 4 on both hybrids:
 
@@ -65,7 +65,9 @@ The model, with its own pair chosen from its nominal block runs:
 
 The drawn core alone, in `core_match` with equal LO on both cores, differs by 0.018 to 0.171 dB between its I and Q gains over the 10 mismatch samples at tt, against 0.3 dB, with DRC clean and LVS matched (layout).
 
-The trim register meets its rows in run D: no failure in its testbench, no unknown output bit after reset, 15.119 ns of setup slack and 0.182 ns of hold slack at the worst of the slow and fast corners with the 5 % derate, and no violation left by the router. Every planted fault was caught.
+The trim register meets its rows in run E: no failure in its testbench, no unknown output bit after reset, 15.119 ns of setup slack and 0.182 ns of hold slack at the worst of the slow and fast corners with the 5 % derate, and no violation left by the router. Every planted fault was caught.
+
+Outside CI, the crossing runs on commit 7ea6d76 (slow and cold at 2.625 V, fast and hot at 2.375 V, slow HBTs against fast passives and the reverse, coils of Q 9 at ss_hot and Q 17 at ff_cold) meet every specification row that their benches print, with at least 19.1 dB of gain and at most 1.87 deg of phase error after trim. Two project rows miss there, the LO slope with slow HBTs at 125 C and the bank's evenness with Q 9 coils, and the slow-HBT, fast-passive crossing trims at the end of the code range. The figures and commands are in `doc/crossings.md`.
 
 The one specification row still missed is the mixer's LO slope at ss_hot on the extracted cores, 0.266 against 0.25 dB/dB, after three recorded attempts (the design failures). It is listed in `signoff/pending` with its best figure, together with the plan's CPU time of one channel run and the step dependence of the ss_hot gains.
 
@@ -88,7 +90,7 @@ Other targets:
 | `make trim CORNER=ss` | the production trim search for a process corner (tt, ss, ff), printing the chosen codes |
 | `make cputime` | CPU time of one channel run and one trim bench at tt, ss_hot and ff_cold (a benchmark, not a test) |
 | `make layout` | draws the mixer cores (`build/gds/iq_mixer_core.gds`) and their picture `doc/iq_mixer_core.png` |
-| `make crossings` | the crossing runs outside CI (`JOBS=2`, `BENCHES="..."` to narrow them), logs in `build/crossings` |
+| `make crossings` | the crossing runs outside CI (`JOBS=2`, `BENCHES="..."` and `CASES="..."` to narrow them), logs in `build/crossings` |
 | `make lock` | compares the project's copy of the locked limits with the shared lock |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off in `build/signoff` (`SIGNOFF_DIR=...` for another) |
 
@@ -160,7 +162,7 @@ The testbench `tb/trim_reg_tb.sv` checks the register against a reference model 
 
 One channel run with the extracted cores takes 431 s of CPU at tt at its 0.2 ps step and 391 s at 1 ps, measured side by side at a load of about 4 on the 8-core machine. The device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve. That is almost five times the plan's 90 s, which is listed as open.
 
-The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.2 ps step, beside the model's hybrid and LO path blocks. The model bench runs six blocks side by side, and the trim register's flow takes about a minute. Run D, the whole CI on a clean clone, took 1315 s on 8 cores, 1228 s of it in the `nereid` rows, against the 30 minute aim. It has not been timed on a 2-core machine, where we would expect well over an hour.
+The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.2 ps step, beside the model's hybrid and LO path blocks. The model bench runs six blocks side by side, and the trim register's flow takes about a minute. Run E, the whole CI on a clean clone, took 1160 s on 8 cores, 1069 s of it in the `nereid` rows, against the 30 minute aim (run D, which still ran the model in the mismatch samples, took 1315 s with crossing runs at low priority beside it). It has not been timed on a 2-core machine, where we would expect well over an hour.
 
 ## Mixer core layout
 
