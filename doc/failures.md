@@ -73,6 +73,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Model
 
 - **The cores' quadrature offset missing from block runs.** The LO quadrature that the hybrids' AC transfers give matches the 30 GHz fundamentals at the channel's quad pins within 0.2 deg at every corner, but the channel's IF quadrature sits 3.8 deg below it at tt (6.1 at ss_hot, 7.5 at ss_cold, 1.1 at ff_cold). A mixer run with ideal 90 deg LO sources through 50 ohm read +0.24 deg at tt, the same with the LNA in front read +0.24 deg, ideal sources into the two hybrids read +0.74 deg, and ideal sources that replay the channel's own differential LO waveforms at the pins read -0.37 deg. With the LO buffer in the path and 50 ohm RF sources it read -4.4 deg, and the model then missed the channel's quadrature at code 4 by 0.52, 0.79, 0.55 and 2.26 deg at tt, ss_hot, ss_cold and ff_cold. The offset needs both the buffer and the LNA and moves with the corner. The mechanism was not isolated; the common-mode part of the LO at the pins, which the replayed waveforms leave out, is the likeliest path. Fix: the model's LO path run holds the buffer, both hybrids, the cores and the LNA, which puts the model within 0.3 deg of the channel at code 4 at all four corners.
+- **Second noise analysis not found.** The front-end deck read its IF noise with `setplot noise3` and ngspice stopped with "no such plot", because a one-point noise sweep makes one plot per analysis. Fix: the second analysis is `noise2`.
 - **Unsaved source nodes.** The first LO path deck took the RF reference from the source nodes without saving them, and ngspice stopped with "no such vector". Fix: the deck saves them.
 
 ## Trim register and its flow
@@ -80,3 +81,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **PDN-0185 with a 50 um core.** The platform's TopMetal1 straps need a core about 54 um wide. Fix: a 70 by 70 um core in a 110 by 110 um die.
 - **Slow global placement.** OpenMP threads that spin while they wait took global placement of this 33-cell block from 0.5 s to about 30 s on a loaded machine. Fix: `OMP_WAIT_POLICY=PASSIVE` in the flow script, which brought the flow from 111 s to 54 s.
 - **No `sta::find_corner`.** This OpenROAD calls its corners scenes. Fix: the corner report uses `sta::find_scene` and `sta::worst_slack_scene`.
+
+## Crossing runs
+
+- **Mismatch samples run at the crossings.** `signoff sim` runs a bench's mismatch samples unless told not to, so the first crossing runs started ten trim samples for each case. Fix: `--samples 0` in the crossing script, since the crossings are corner runs.
+- **Channel runs past their time limit.** With the six cases side by side at the lowest priority, behind a CI run, every channel bench at code 4 ran past its 30 minute limit. Fix: those six runs were repeated on the idle machine; the trim benches, whose held runs finished, were kept.
+
