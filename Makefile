@@ -49,11 +49,24 @@ hybrid: $(SETUP)
 typ: $(SETUP) layout
 	$(SIGNOFF) sim signoff/nereid.toml channel --corner tt
 
+# The production trim of one process corner. SAMPLES=10 adds the mismatch
+# samples, whose rows are printed; only a trim run that chose no code fails.
+SAMPLES ?= 0
+
 trim: $(SETUP) layout
 	@case "$(CORNER)" in \
 	  tt) corner=tt ;; ss) corner=ss_hot ;; ff) corner=ff_cold ;; *) corner=$(CORNER) ;; \
 	esac; \
-	$(SIGNOFF) sim signoff/nereid.toml trim --corner $$corner
+	out=build/trim/$$corner; rm -rf $$out; \
+	$(SIGNOFF) sim signoff/nereid.toml trim --corner $$corner --samples $(SAMPLES) --out $$out; \
+	rows=$$?; \
+	logs=$$(find $$out/spec/trim -name command.log 2>/dev/null | sort); \
+	test -n "$$logs" || { echo "trim: no run of the trim bench in $$out"; exit 1; }; \
+	for log in $$logs; do \
+	  grep -q "^code_a = " $$log && grep -q "^code_b = " $$log || { echo "trim: $$log holds no chosen code"; exit 1; }; \
+	  echo "$$log: $$(grep -h "^code_[ab] = " $$log | tr '\n' ' ')"; \
+	done; \
+	test $$rows -eq 0 || echo "trim: every run chose its code, and a row above was missed"
 
 # CPU time of one channel run and one trim bench on one core, a benchmark and not a test
 CPU_CORNERS ?= tt ss_hot ff_cold

@@ -59,6 +59,10 @@ save xrx.xlna.c1p xrx.xlna.e1p xrx.xlna.c1n xrx.xlna.e1n
 save xrx.xlobuf.casp xrx.xlobuf.casn xrx.xlobuf.tail
 save xrx.xmix.xcore.emip xrx.xmix.xcore.emin xrx.xmix.xcore.emqp xrx.xmix.xcore.emqn
 save xrx.xmix.taili xrx.xmix.tailq xrx.loip xrx.loin xrx.loqp xrx.loqn
+save xrx.xlna.tail xrx.xlna.et1 xrx.xlna.et2 xrx.xmix.emti xrx.xmix.emtq xrx.vtail
+save xrx.xlobuf.emt1 xrx.xlobuf.emt2 xrx.xlobuf.emt3 xrx.xlobuf.emt4
+save @q.xrx.xlobuf.xqt1.qnpn13g2[ic] @q.xrx.xlobuf.xqt2.qnpn13g2[ic]
+save @q.xrx.xlobuf.xqt3.qnpn13g2[ic] @q.xrx.xlobuf.xqt4.qnpn13g2[ic]
 * 1 ns of settling, then a 20 ns record of two IF cycles. The IF quadrature
 * moves with the square of the largest step (about 1.3 deg per ps^2 at tt), so
 * the step is held at 0.2 ps, which reads within 0.04 deg of 0.125 ps. The trim
@@ -108,6 +112,44 @@ foreach device vce_lna_n vce_buf_p vce_buf_n vce_gm_ip vce_gm_in vce_gm_qp vce_g
   end
 end
 echo "vce_peak_v = $&vce_peak"
+
+* LEAST TAIL VCE
+* Every current source of the LNA, the LO buffer and both mixers, at the
+* lowest point of the LO cycle.
+let vce_tail_lna_1_t = v(xrx.xlna.tail) - v(xrx.xlna.et1)
+meas tran vce_tail_lna_1 min vce_tail_lna_1_t from=1n to=$record_stop
+let vce_tail_lna_2_t = v(xrx.xlna.tail) - v(xrx.xlna.et2)
+meas tran vce_tail_lna_2 min vce_tail_lna_2_t from=1n to=$record_stop
+let vce_tail_buf_1_t = v(xrx.xlobuf.tail) - v(xrx.xlobuf.emt1)
+meas tran vce_tail_buf_1 min vce_tail_buf_1_t from=1n to=$record_stop
+let vce_tail_buf_2_t = v(xrx.xlobuf.tail) - v(xrx.xlobuf.emt2)
+meas tran vce_tail_buf_2 min vce_tail_buf_2_t from=1n to=$record_stop
+let vce_tail_buf_3_t = v(xrx.xlobuf.tail) - v(xrx.xlobuf.emt3)
+meas tran vce_tail_buf_3 min vce_tail_buf_3_t from=1n to=$record_stop
+let vce_tail_buf_4_t = v(xrx.xlobuf.tail) - v(xrx.xlobuf.emt4)
+meas tran vce_tail_buf_4 min vce_tail_buf_4_t from=1n to=$record_stop
+let vce_tail_mix_i_t = v(xrx.xmix.taili) - v(xrx.xmix.emti)
+meas tran vce_tail_mix_i min vce_tail_mix_i_t from=1n to=$record_stop
+let vce_tail_mix_q_t = v(xrx.xmix.tailq) - v(xrx.xmix.emtq)
+meas tran vce_tail_mix_q min vce_tail_mix_q_t from=1n to=$record_stop
+let vce_tail_min = vce_tail_lna_1
+foreach device vce_tail_lna_2 vce_tail_buf_1 vce_tail_buf_2 vce_tail_buf_3 vce_tail_buf_4 vce_tail_mix_i vce_tail_mix_q
+  if $device < vce_tail_min
+    let vce_tail_min = $device
+  end
+end
+echo "tail_vce_min_v = $&vce_tail_min"
+
+* BUFFER CURRENT
+let buffer_tail = @q.xrx.xlobuf.xqt1.qnpn13g2[ic] + @q.xrx.xlobuf.xqt2.qnpn13g2[ic] + @q.xrx.xlobuf.xqt3.qnpn13g2[ic] + @q.xrx.xlobuf.xqt4.qnpn13g2[ic]
+meas tran buffer_avg avg buffer_tail from=1n to=$record_stop
+let buffer_ma = 1e3*buffer_avg
+echo "buffer_current_ma = $&buffer_ma"
+
+* MIXER TAIL BIAS
+* The post step takes the 60 GHz ripple on vtail, which the buffer's tails
+* once shared.
+wrdata channel_bias.txt v(xrx.vtail)
 
 * LO AT THE QUADS
 * The post step takes the 30 GHz fundamental, since the swing carries the

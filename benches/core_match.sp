@@ -10,7 +10,7 @@ core_match: gain difference of the I and Q mixer cores under equal drive
 * SUPPLY AND BIAS
 VCC vcc 0 {vdd}
 IREF vcc iref 100u
-XBIAS iref vtail vbase vcas vquad vcc 0 bias_tree
+XBIAS iref vtail vbase vcas vquad vtail_lo vbase_lo vcas_lo vcc 0 bias_tree
 
 * MIXER
 XMIX rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn vbase vquad vtail vcc 0 iq_mixer
@@ -37,10 +37,10 @@ RLIP lsip lcip 50
 RLIN lsin lcin 50
 RLQP lsqp lcqp 50
 RLQN lsqn lcqn 50
-XCLIP loip lcip cap_cmim w=18.2u l=18.2u
-XCLIN loin lcin cap_cmim w=18.2u l=18.2u
-XCLQP loqp lcqp cap_cmim w=18.2u l=18.2u
-XCLQN loqn lcqn cap_cmim w=18.2u l=18.2u
+XCLIP lcip loip cap_cmim w=18.2u l=18.2u
+XCLIN lcin loin cap_cmim w=18.2u l=18.2u
+XCLQP lcqp loqp cap_cmim w=18.2u l=18.2u
+XCLQN lcqn loqn cap_cmim w=18.2u l=18.2u
 XCBIP loip 0 cparasitic c=4.8f
 XCBIN loin 0 cparasitic c=4.8f
 XCBQP loqp 0 cparasitic c=4.8f

@@ -4,7 +4,7 @@ lna differential S-parameters at 100 ohm with the iq_mixer load
 * SUPPLY AND BIAS
 Vvcc vcc 0 {vdd}
 Iref vcc iref 100u
-Xbias iref vtail vbase vcas vquad vcc 0 bias_tree
+Xbias iref vtail vbase vcas vquad vtail_lo vbase_lo vcas_lo vcc 0 bias_tree
 
 * PORTS
 * Four single-ended 50 ohm ports are combined into the differential

@@ -5,14 +5,14 @@ model_hybrid: each hybrid's transfer per code at 30 GHz, the model's hybrid bloc
 VCC vcc 0 {vdd}
 VDDD vddd 0 {vddd}
 IREF vcc iref 100u
-XBIAS iref vtail vbase vcas vquad vcc 0 bias_tree
+XBIAS iref vtail vbase vcas vquad vtail_lo vbase_lo vcas_lo vcc 0 bias_tree
 
 * LO SOURCE
 VLOP lops 0 dc 0 ac 1
 VLON lons 0 dc 0 ac 1 180
 RLOP lops lop 50
 RLON lons lon 50
-XBUF lop lon lobp lobn vbase vcas vtail vcc 0 lo_buffer
+XBUF lop lon lobp lobn vbase_lo vcas_lo vtail_lo vcc 0 lo_buffer
 XWLOBP lobp 0 cparasitic c=5f   $ 20 um buffer-to-hybrid route
 XWLOBN lobn 0 cparasitic c=5f   $ same length
 

@@ -10,14 +10,14 @@ model_lo: LO buffer, both hybrids and the mixer cores behind the LNA, the model'
 VCC vcc 0 {vdd}
 VDDD vddd 0 {vddd}
 IREF vcc iref 100u
-XBIAS iref vtail vbase vcas vquad vcc 0 bias_tree
+XBIAS iref vtail vbase vcas vquad vtail_lo vbase_lo vcas_lo vcc 0 bias_tree
 
 * LO PATH
 VLOP losp 0 sin(0 {lo_emf/2} 30e9)
 VLON losn 0 sin(0 {-lo_emf/2} 30e9)
 RLOP losp lop 50
 RLON losn lon 50
-XBUF lop lon lobp lobn vbase vcas vtail vcc 0 lo_buffer
+XBUF lop lon lobp lobn vbase_lo vcas_lo vtail_lo vcc 0 lo_buffer
 XWLOBP lobp 0 cparasitic c=5f                 $ 20 um buffer-to-hybrid route
 XWLOBN lobn 0 cparasitic c=5f                 $ same length
 XHYBA lobp loip loqp trim_a0 trim_a1 trim_a2 vddd 0 trd_hybrid

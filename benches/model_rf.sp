@@ -4,7 +4,7 @@ model_rf: LNA gain and noise into the mixer, and the IF load, the model's RF blo
 * SUPPLY AND BIAS
 Vvcc vcc 0 {vdd}
 Iref vcc iref 100u
-Xbias iref vtail vbase vcas vquad vcc 0 bias_tree
+Xbias iref vtail vbase vcas vquad vtail_lo vbase_lo vcas_lo vcc 0 bias_tree
 
 * SOURCE
 * The source resistors are noiseless and the 290 K source noise is put back

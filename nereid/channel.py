@@ -5,6 +5,7 @@ from nereid import phase
 
 IF_FREQ = 100e6
 LO_FREQ = 30e9
+RIPPLE_FREQ = 2 * LO_FREQ
 RECORD_START = 1e-9
 RECORD_STOP = 21e-9
 RF_AVAILABLE_DBM = -40.0
@@ -31,10 +32,21 @@ def figures(time, if_i, if_q, if_freq=IF_FREQ, stop=RECORD_STOP):
 
 
 def lo_figures(time, lo_i, lo_q):
-    """Peak of the 30 GHz fundamental of the differential LO at the I and Q quad bases."""
-    amplitude_i, _ = phase.tone(time, lo_i, LO_FREQ, RECORD_START, RECORD_STOP)
-    amplitude_q, _ = phase.tone(time, lo_q, LO_FREQ, RECORD_START, RECORD_STOP)
-    return {"lo_i_peak_v": amplitude_i, "lo_q_peak_v": amplitude_q}
+    """The 30 GHz fundamental of the differential LO at the I and Q quad bases.
+
+    The LO quadrature is the lead of Q over I, which the mixers turn into the
+    lag of the Q output behind the I output for RF above the LO.
+    """
+    amplitude_i, phase_i = phase.tone(time, lo_i, LO_FREQ, RECORD_START, RECORD_STOP)
+    amplitude_q, phase_q = phase.tone(time, lo_q, LO_FREQ, RECORD_START, RECORD_STOP)
+    lead = phase.wrap(phase_q - phase_i)
+    return {"lo_i_peak_v": amplitude_i, "lo_q_peak_v": amplitude_q, "lo_quadrature_deg": lead}
+
+
+def ripple_figures(time, bias):
+    """Peak of the 2xLO ripple on the mixer tails' bias, in mV."""
+    amplitude, _ = phase.tone(time, bias, RIPPLE_FREQ, RECORD_START, RECORD_STOP)
+    return {"tail_bias_ripple_mv": 1e3 * amplitude}
 
 
 def measure(path, if_freq=IF_FREQ, stop=RECORD_STOP):
@@ -47,8 +59,16 @@ def measure_lo(path):
     return lo_figures(time, lo_i, lo_q)
 
 
+def measure_ripple(path):
+    time, (bias,) = phase.read_columns(path, 1)
+    return ripple_figures(time, bias)
+
+
 def post_figures(folder):
-    return {**measure(folder / "channel_if.txt"), **measure_lo(folder / "channel_lo.txt")}
+    result = {**measure(folder / "channel_if.txt"), **measure_lo(folder / "channel_lo.txt")}
+    result["core_offset_deg"] = phase.wrap(result["quadrature_deg"] - result["lo_quadrature_deg"])
+    result.update(measure_ripple(folder / "channel_bias.txt"))
+    return result
 
 
 def main():

@@ -10,7 +10,7 @@ class RecordError(ValueError):
     """The record cannot be measured: too short, not whole cycles, or garbled."""
 
 
-def _check_record(time, values):
+def check_record(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or values.ndim != 1 or time.size != values.size:
@@ -30,7 +30,7 @@ def tone(time, values, freq, start, stop, points_per_cycle=None):
     The phase is that of A*cos(2*pi*freq*(t - start) + phase). The window must
     hold a whole number of cycles, at least two, and lie inside the record.
     """
-    time, values = _check_record(time, values)
+    time, values = check_record(time, values)
     if not (freq > 0 and stop > start):
         raise RecordError("frequency and window must be positive")
 

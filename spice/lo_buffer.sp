@@ -1,8 +1,8 @@
 .subckt lo_buffer lop lon outp outn vbase vcas vtail vcc gnd
 
 * INPUT MATCH
-XCINP lop basep cap_cmim w=20u l=20u          $ 0.6 pF, 9 ohm at 30 GHz
-XCINN lon basen cap_cmim w=20u l=20u          $ matches XCINP
+XCINP basep lop cap_cmim w=20u l=20u          $ 0.6 pF, 9 ohm at 30 GHz
+XCINN basen lon cap_cmim w=20u l=20u          $ matches XCINP
 XCBINP lop gnd cparasitic c=5.5f              $ bottom plate on the pin side
 XCBINN lon gnd cparasitic c=5.5f              $ matches XCBINP
 LIN basep inmid 0.85n                         $ resonates the pair's input capacitance

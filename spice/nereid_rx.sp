@@ -2,7 +2,7 @@
 + trim_a0 trim_a1 trim_a2 trim_b0 trim_b1 trim_b2 iref vcc vddd gnd
 
 * BIAS
-Xbias iref vtail vbase vcas vquad vcc gnd bias_tree
+Xbias iref vtail vbase vcas vquad vtail_lo vbase_lo vcas_lo vcc gnd bias_tree
 
 * RF PATH
 Xlna rfp rfn rfop rfon vbase vcas vtail vcc gnd lna
@@ -10,7 +10,7 @@ XWrfp rfop gnd cparasitic c=8f                   $ 30 um route to the transcondu
 XWrfn rfon gnd cparasitic c=8f                   $ 30 um route, same length
 
 * LO PATH
-Xlobuf lop lon lobp lobn vbase vcas vtail vcc gnd lo_buffer
+Xlobuf lop lon lobp lobn vbase_lo vcas_lo vtail_lo vcc gnd lo_buffer
 XWlobp lobp gnd cparasitic c=5f                  $ 20 um buffer-to-hybrid route
 XWlobn lobn gnd cparasitic c=5f                  $ 20 um route, same length
 

@@ -1,11 +1,11 @@
 .subckt trd_hybrid in loi loq trim0 trim1 trim2 vddd gnd
 
 * PORT COUPLING
-XCIN in a0 cap_cmim w=18.2u l=18.2u                              $ 500 fF, 11 ohm at 30 GHz against the 50 ohm port
+XCIN a0 in cap_cmim w=18.2u l=18.2u                              $ 500 fF, 11 ohm at 30 GHz against the 50 ohm port
 XCINP in gnd cparasitic c=4.8f                                   $ bottom plate, on the buffer side
-XCQ loq b0 cap_cmim w=18.2u l=18.2u                              $ same as XCIN
+XCQ b0 loq cap_cmim w=18.2u l=18.2u                              $ same as XCIN
 XCQP loq gnd cparasitic c=4.8f                                   $ bottom plate, on the mixer side
-XCI loi b5 cap_cmim w=18.2u l=18.2u                              $ same as XCQ, so the I and Q loads match
+XCI b5 loi cap_cmim w=18.2u l=18.2u                              $ same as XCQ, so the I and Q loads match
 XCIP loi gnd cparasitic c=4.8f                                   $ same as XCQP
 
 * TERMINATIONS

@@ -81,11 +81,29 @@ def lo_record(amplitude_i, amplitude_q, third, step=0.5e-12):
     return time, lo_i, lo_q
 
 
-def write_records(folder, lo=None):
-    time, if_i, if_q = outputs(0.05, 0.05, 90.0)
+def bias_record(ripple, step=0.5e-12):
+    """A bias level of 0.99 V with a 60 GHz ripple of peak ripple and some 30 GHz beside it."""
+    time = np.arange(0, 23e-9 + step / 2, step)
+    angle = 2 * math.pi * channel.LO_FREQ * time
+    return time, 0.99 + ripple * np.cos(2 * angle + 0.3) + 3 * ripple * np.cos(angle)
+
+
+def write_records(folder, lo=None, if_lag=90.0, bias=None):
+    time, if_i, if_q = outputs(0.05, 0.05, if_lag)
     np.savetxt(folder / "channel_if.txt", np.column_stack([time, if_i, time, if_q]))
     time, lo_i, lo_q = lo if lo is not None else lo_record(0.42, 0.51, 0.0)
     np.savetxt(folder / "channel_lo.txt", np.column_stack([time, lo_i, time, lo_q]))
+    time, level = bias if bias is not None else bias_record(2e-3)
+    np.savetxt(folder / "channel_bias.txt", np.column_stack([time, level]))
+
+
+def leading_lo(lead_deg, amplitude_i=0.35, amplitude_q=0.36, step=0.5e-12):
+    """Differential LO whose Q leads I by lead_deg, with a 3rd harmonic on Q."""
+    time = np.arange(0, 23e-9 + step / 2, step)
+    angle = 2 * math.pi * channel.LO_FREQ * time
+    lo_i = amplitude_i * np.cos(angle)
+    lo_q = amplitude_q * np.cos(angle + math.radians(lead_deg)) + 0.1 * np.cos(3 * angle)
+    return time, lo_i, lo_q
 
 
 def post(folder):
@@ -133,5 +151,53 @@ def test_post_fails_on_missing_and_garbled_lo_records(tmp_path):
 
     keep = time < 12e-9
     write_records(tmp_path, (time[keep], lo_i[keep], lo_q[keep]))
+    run = post(tmp_path)
+    assert run.returncode != 0 and "cover" in run.stderr
+
+
+def test_lo_quadrature_is_the_lead_of_q():
+    result = channel.lo_figures(*leading_lo(94.0))
+    assert result["lo_quadrature_deg"] == pytest.approx(94.0, abs=0.02)
+    assert result["lo_i_peak_v"] == pytest.approx(0.35, rel=2e-3)
+    assert result["lo_q_peak_v"] == pytest.approx(0.36, rel=2e-3)
+
+    # I and Q exchanged, the lead changes sign
+    time, lo_i, lo_q = leading_lo(94.0)
+    assert channel.lo_figures(time, lo_q, lo_i)["lo_quadrature_deg"] == pytest.approx(-94.0, abs=0.02)
+
+
+def test_post_prints_the_cores_offset(tmp_path):
+    write_records(tmp_path, lo=leading_lo(94.0), if_lag=91.5)
+    run = post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["lo_quadrature_deg"]) == pytest.approx(94.0, abs=0.02)
+    assert float(printed["core_offset_deg"]) == pytest.approx(-2.5, abs=0.05)
+
+    write_records(tmp_path, lo=leading_lo(88.0), if_lag=91.5)
+    printed = dict(line.split(" = ") for line in post(tmp_path).stdout.splitlines())
+    assert float(printed["core_offset_deg"]) == pytest.approx(3.5, abs=0.05)
+
+
+def test_ripple_is_the_2xlo_tone():
+    result = channel.ripple_figures(*bias_record(15e-3))
+    assert result["tail_bias_ripple_mv"] == pytest.approx(15.0, rel=5e-3)
+    result = channel.ripple_figures(*bias_record(0.3e-3))
+    assert result["tail_bias_ripple_mv"] == pytest.approx(0.3, rel=1e-2)
+
+
+def test_post_fails_on_missing_and_garbled_bias_records(tmp_path):
+    write_records(tmp_path)
+    (tmp_path / "channel_bias.txt").unlink()
+    run = post(tmp_path)
+    assert run.returncode != 0 and "channel_bias.txt" in run.stderr
+
+    time, level = bias_record(2e-3)
+    np.savetxt(tmp_path / "channel_bias.txt", np.column_stack([time, level, level]))
+    run = post(tmp_path)
+    assert run.returncode != 0 and "columns" in run.stderr
+
+    keep = time < 12e-9
+    np.savetxt(tmp_path / "channel_bias.txt", np.column_stack([time[keep], level[keep]]))
     run = post(tmp_path)
     assert run.returncode != 0 and "cover" in run.stderr
