@@ -58,7 +58,7 @@ trim: $(SETUP) layout
 	  tt) corner=tt ;; ss) corner=ss_hot ;; ff) corner=ff_cold ;; *) corner=$(CORNER) ;; \
 	esac; \
 	out=build/trim/$$corner; rm -rf $$out; \
-	$(SIGNOFF) sim signoff/nereid.toml trim --corner $$corner --samples $(SAMPLES) --out $$out; \
+	$(SIGNOFF) sim signoff/nereid.toml trim --corner $$corner --samples $(SAMPLES) -j $(JOBS) --out $$out; \
 	rows=$$?; \
 	logs=$$(find $$out/spec/trim -name command.log 2>/dev/null | sort); \
 	test -n "$$logs" || { echo "trim: no run of the trim bench in $$out"; exit 1; }; \

@@ -83,10 +83,10 @@ XRTB12 t2n sb12 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA1
 * the code moves the quadrature to first order. The inner cells carry no Ce:
 * their switch nodes fill the even-mode allowance, and 2.1 fF more on each
 * pulls the split 0.3 dB down.
-XCSA2 a2 b2 cap_cmim w=5.72u l=5.72u                             $ half of 100.0 fF fixed Cs
-XCSAP2 b2 gnd cparasitic c=1.10f                                 $ bottom plate on line 2
-XCSB2 b2 a2 cap_cmim w=5.72u l=5.72u                             $ same as XCSA2, facing the other way
-XCSBP2 a2 gnd cparasitic c=1.10f                                 $ bottom plate on line 1
+XCSA2 a2 b2 cap_cmim w=5.888u l=5.888u                             $ half of 105.9 fF fixed Cs
+XCSAP2 b2 gnd cparasitic c=1.14f                                 $ bottom plate on line 2
+XCSB2 b2 a2 cap_cmim w=5.888u l=5.888u                             $ same as XCSA2, facing the other way
+XCSBP2 a2 gnd cparasitic c=1.14f                                 $ bottom plate on line 1
 XCTA20 a2 sa20 cap_cmim w=2.62u l=2.62u                          $ LSB, 10.7 fF
 XCTAP20 sa20 gnd cparasitic c=0.50f                              $ bottom plate on the switch node
 XCTB20 b2 sb20 cap_cmim w=2.62u l=2.62u                          $ same as XCTA20, so both lines see the same load
@@ -113,10 +113,13 @@ XRTA22 t2p sa22 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, off 
 XRTB22 t2p sb22 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA22
 
 * CELL 3
-XCSA3 a3 b3 cap_cmim w=5.75u l=5.75u                             $ half of 101.0 fF fixed Cs
-XCSAP3 b3 gnd cparasitic c=1.10f                                 $ bottom plate on line 2
-XCSB3 b3 a3 cap_cmim w=5.75u l=5.75u                             $ same as XCSA3, facing the other way
-XCSBP3 a3 gnd cparasitic c=1.10f                                 $ bottom plate on line 1
+* Cell 3 carries 10.8 fF less fixed Cs than cell 2. That moves the whole code
+* curve down by about 1.5 codes, so that the trim's choice lies within codes 1
+* to 6 at every corner and crossing, and it loads the end cells' split least.
+XCSA3 a3 b3 cap_cmim w=5.577u l=5.577u                             $ half of 95.1 fF fixed Cs
+XCSAP3 b3 gnd cparasitic c=1.02f                                 $ bottom plate on line 2
+XCSB3 b3 a3 cap_cmim w=5.577u l=5.577u                             $ same as XCSA3, facing the other way
+XCSBP3 a3 gnd cparasitic c=1.02f                                 $ bottom plate on line 1
 XCTA30 a3 sa30 cap_cmim w=2.62u l=2.62u                          $ same as XCTA20
 XCTAP30 sa30 gnd cparasitic c=0.50f                              $ same as XCTAP20
 XCTB30 b3 sb30 cap_cmim w=2.62u l=2.62u                          $ same as XCTB20
