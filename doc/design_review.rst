@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 specification, the plan and its locked rows. They worked concrete cases through it by
 hand arithmetic and reported only faults they could show. A second reading of the plan
 and the specification added three cases (R1 to R3 below), and the simulations of the
-channel and of the drawn mixer cores two more (R4 and R5), the model and the trim register two more (R6 and R7), and the crossing runs two more (R8 and R9). The table keeps each case
+channel and of the drawn mixer cores two more (R4 and R5), the model and the trim register two more (R6 and R7), the crossing runs two more (R8 and R9), and the bias tree's step bench one more (R10). Rows 11, 12 and 14 come from a
+review of the built channel, and R11 from a trim of the slow corner with its mismatch samples. The table keeps each case
 with its severity, what was done about it, and the test or run that covers it now.
 
 .. list-table::
@@ -163,4 +164,50 @@ with its severity, what was done about it, and the test or run that covers it no
      - None yet: the phase error after trim is 0.77 deg there. Listed as open, since a
        bank shifted further down would leave that crossing without span.
      - ``make crossings`` (``hbt_wcs_passive_bcs``), recorded in the crossing runs' notes
-
+   * - 11
+     - The LO buffer's tails saturate (0.06 V of Vce at ss_hot, 0.13 V at tt), because
+       its pair takes vbase, which is set for the input pairs' density. The LNA's and the
+       mixers' tails keep only 0.12 to 0.13 V at the slow corners. The buffer carries
+       9.4 mA instead of 12 mA at ss_hot.
+     - serious
+     - The buffer has a base, cascode and tail level of its own, and vbase, vcas and
+       vquad are raised so every tail keeps at least 0.2 V at the LO minimum.
+     - ``channel`` at every corner: rows ``tail_headroom`` (``tail_vce_min_v``, 0.2 V)
+       and ``buffer_current`` (12 mA within 5 %); the crossing runs
+   * - 12
+     - The shared vtail carries the buffer's 2xLO ripple into both mixer tails, which
+       turns I and Q apart by a corner-dependent amount (1.8 deg of drift between
+       ss_cold and ss_hot) that a trim chosen at 27 C cannot follow.
+     - serious
+     - The buffer's tails take vtail_lo from a beta helper of their own, so no bias
+       node of the LNA or the mixers is shared with the buffer.
+     - ``channel`` at every corner: row ``tail_bias_ripple`` (60 GHz on vtail, 1 mV),
+       ``lo_quadrature_deg`` and ``core_offset_deg``; ``records/bias_split/run.sh``
+       for the shared bias
+   * - 14
+     - Claims resting on scratch runs, stale figures in a pending row, two bias tree
+       comments, bottom-plate parasitics on the kit's top-plate pin, a machine path in
+       the datasheet.
+     - minor
+     - Each mended: the scratch figures replaced by decks under ``records/``, the
+       pending row's figures rerun, the MIMs turned so the kit's bottom plate carries
+       the estimate, the datasheet names its folder relative to its checkout.
+     - ``records/step/run.sh``, ``records/offset/run.sh``,
+       ``tests/test_datasheet.py`` (a folder outside a checkout fails)
+   * - R10
+     - The beta helper loop of the bias tree rings at 1.5 to 2.7 GHz after a step of the
+       reference, with 145 to 171 % overshoot at iref, because the helper's emitter
+       drives every tail base of the channel. The plan had said the tree has no loop.
+     - serious
+     - 300 fF from iref to ground makes iref the dominant pole (under 1 % overshoot).
+     - ``bias_step`` at every corner: rows ``bias_loop_overshoot`` (25 %) and
+       ``bias_settling`` (40 ns)
+   * - R11
+     - At ss_hot one of 10 mismatch samples read 3.34 deg after trim, against 3 deg,
+       because 1.98 deg of systematic error was left at that corner. CI runs the
+       mismatch samples at tt only, so it did not see it.
+     - serious
+     - The split bias removes the drift from 27 C to 125 C that the trim could not
+       follow.
+     - ``make trim CORNER=ss SAMPLES=10`` and ``CORNER=ff``, recorded in the crossing
+       runs' notes

@@ -55,7 +55,8 @@ The LO is buffered and split by two four-cell trans-directional (TRD) coupled-li
 one on each side of the differential LO, so the quadrature comes from passive hybrids. \
 A 3-bit capacitor bank on each hybrid trims the remaining phase error, with code 4 after reset. \
 The channel runs from 2.5 V, with a separate 1.2 V supply for the trim bit inverters, \
-and takes its bias from one 100 uA reference current."""
+and takes its bias from one 100 uA reference current. The LO buffer has bias levels of its own, \
+so its 2xLO ripple stays off the bias of the LNA and the mixers."""
 
 CHANGES = """\
 ## Changes from the original coupler design
@@ -70,7 +71,9 @@ Three things changed on the way to the channel.
 switching quads of the mixer cores. Neither side is matched or lossless, so the real ports break \
 the ladder's symmetry. With the drawn cores, code 4 sat off the centre of the trim range and the \
 split moved with the code. We now set the fixed Cs cell by cell (cell 4 carries 19 fF more than \
-cell 1) and hold the loi and loq loads within 1 fF of each other with four equal LO routes.
+cell 1, and cell 2 10.8 fF more than cell 3, which places the trim's choice within codes 1 to 6 \
+at every corner and crossing) and hold the loi and loq loads within 1 fF of each other with \
+four equal LO routes.
 - **Switch capacitance in Cs.** Every Cs is a fixed MIM capacitor plus a 3-bit bank, and the off \
 switches and their rppd bias resistors add capacitance of their own. All of it is counted in Cs \
 and against the even-mode allowance of each cell, which limits the trim span to about +/-4 deg.

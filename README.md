@@ -1,6 +1,6 @@
 # nereid-mix
 
-nereid-mix is a 30 GHz I/Q downconversion channel on IHP SG13G2 for a Ka-band radar sensor. A differential cascode LNA drives two double-balanced Gilbert mixers. The LO is buffered by a cascoded differential pair, and each side of the buffer drives a four-cell trans-directional (TRD) coupled-line hybrid. Hybrid A on LO+ gives 0 and 90 degrees, hybrid B on LO- gives 180 and 270 degrees, so the quadrature is set by passive hybrids and not by a coupled oscillator. A 3-bit capacitor bank on every Cs of each hybrid trims the residual phase error. The channel runs from 2.5 V and draws its bias from one 100 uA reference current.
+nereid-mix is a 30 GHz I/Q downconversion channel on IHP SG13G2 for a Ka-band radar sensor. A differential cascode LNA drives two double-balanced Gilbert mixers. The LO is buffered by a cascoded differential pair, and each side of the buffer drives a four-cell trans-directional (TRD) coupled-line hybrid. Hybrid A on LO+ gives 0 and 90 degrees, hybrid B on LO- gives 180 and 270 degrees, so the quadrature is set by passive hybrids and not by a coupled oscillator. A 3-bit capacitor bank on every Cs of each hybrid trims the residual phase error. The channel runs from 2.5 V and draws its bias from one 100 uA reference current. The LO buffer has bias levels of its own (base, cascode and a tail level from a second beta helper), so its 2xLO ripple stays off the bias of the LNA and the mixers, and every tail current source keeps at least 0.2 V of Vce at the lowest point of the LO cycle.
 
 The LO buffer carries a series trap at 90 GHz on each output, because its third harmonic otherwise reaches the hybrids' near-end (loq) ports and slows the Q quads' switching. The I and Q mixer cores are drawn together as one common-centroid array from the kit's npn13G2 and rppd cells, and every bench simulates their extraction. Each transconductor is eight Nx=1 units and each tail ten, because the kit draws one mismatch per device instance whatever its size.
 
@@ -9,7 +9,8 @@ The LO buffer carries a series trap at 90 GHz on each output, because its third 
                                └──────────────► iq_mixer (Q core) ──► ifqp,ifqn
  lop,lon ──► lo_buffer ─ LO+ ─► trd_hybrid A ─ loi ─► I LO+    loq ─► Q LO+
                        ─ LO- ─► trd_hybrid B ─ loi ─► I LO-    loq ─► Q LO-
- iref ──► bias_tree ──► lna, lo_buffer, mixer tails, quad base bias
+ iref ──► bias_tree ──► lna, mixer tails, quad base bias
+                    └─► lo_buffer (vbase_lo, vcas_lo, vtail_lo)
  trim_a[2:0] ──► hybrid A bank      trim_b[2:0] ──► hybrid B bank
 ```
 
@@ -87,7 +88,10 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make hybrid N=4 K=-3 THETA=66 F=30e9 Z0=50` | Ze, Zo, Ce and Cs from the TRD coupler's even- and odd-mode equations |
-| `make trim CORNER=ss` | the production trim search for a process corner (tt, ss, ff), printing the chosen codes |
+| `make trim CORNER=ss` | the production trim of a process corner (tt, ss, ff, or a corner's name), printing the chosen codes; `SAMPLES=10` adds the mismatch samples and `JOBS=4` runs four at a time. It fails only when a trim run chose no code, and a missed row is printed |
+| `records/bias_split/run.sh` | the channel bench on the netlist with the shared bias (commit 16a5d3a), for the before and after figures |
+| `records/step/run.sh STEP CORNER...` | the channel bench at another largest time step |
+| `records/offset/run.sh` | the isolating runs of the cores' own quadrature offset |
 | `make cputime` | CPU time of one channel run and one trim bench at tt, ss_hot and ff_cold (a benchmark, not a test) |
 | `make layout` | draws the mixer cores (`build/gds/iq_mixer_core.gds`) and their picture `doc/iq_mixer_core.png` |
 | `make crossings` | the crossing runs outside CI (`JOBS=2`, `BENCHES="..."` and `CASES="..."` to narrow them), logs in `build/crossings` |
@@ -102,7 +106,7 @@ Other targets:
 | `lop`, `lon` | input | 0 V DC outside | 30 GHz, 0 dBm from a 100 ohm differential source |
 | `ifip`, `ifin`, `ifqp`, `ifqn` | output | near 2.05 V at tt | 100 MHz, each pin loaded by 0.5 pF |
 | `trim_a0`..`trim_a2`, `trim_b0`..`trim_b2` | input | 0 or vddd | bit 2 is the MSB, from `trim_reg`, reset code 4 |
-| `iref` | input | about 1.8 V | 100 uA from the bench, into a diode-connected mirror with a beta helper |
+| `iref` | input | about 1.8 V | 100 uA from the bench, into the reference of a mirror whose loop is closed by two beta helpers, with 300 fF to ground |
 | `vcc` | supply | 2.375 to 2.625 V | |
 | `vddd` | supply | 1.08 to 1.32 V | trim bit inverters only |
 | `gnd` | ground | 0 V | also the substrate |
@@ -154,7 +158,7 @@ The testbench `tb/trim_reg_tb.sv` checks the register against a reference model 
 
 - The channel transient runs 1 ns of settling and a 20 ns record, which holds exactly two IF cycles. The trim bits are static levels through 1 kohm, as the register holds them, so the operating point already has the banks in their final state. The phase meter resamples each IF output onto a fine uniform grid, applies a Hann window over whole IF cycles and takes phase and amplitude from the 100 MHz bin. A record that is not whole cycles, shorter than two, or garbled is refused. The LO level at the quads is the 30 GHz fundamental from the same meter.
 - `reltol=1e-4` is needed for the quadrature. At the default `reltol=1e-3` the channel read 90.59 deg at tt where `reltol=1e-4` and `1e-5` read 89.53 and 89.41 deg (an earlier netlist).
-- The IF quadrature moves with the square of the largest time step, about 1.3 deg per ps² at tt. The channel bench holds the step at 0.2 ps, which reads within 0.04 deg of a 0.125 ps run, where the earlier 1 ps step read 0.11 deg off.
+- The channel bench holds the largest time step at 0.2 ps. `records/step/run.sh 0.125p tt ss_hot` reads the quadrature within 0.02 deg and the gains within 0.01 dB of it at tt and ss_hot, and `records/step/run.sh 1p tt ss_hot` reads 0.11 and 0.17 deg lower.
 - Every coil is a lumped model with Q 12 at 30 GHz, since the kit has no inductor model. Every bare R element in `spice/` is such a coil's loss, which `make crossings` scales for its coil Q runs.
 - The mixer cores' LO, RF, IF and emitter nets are extracted, with capacitance only. Outside the core the schematics keep estimated wire loads (20 um of LO route from each hybrid port to the core's edge).
 

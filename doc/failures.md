@@ -4,7 +4,18 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 ## Bias tree
 
-- **Tails in soft saturation.** The first bias tree put vbase only 0.05 to 0.15 V above vtail, so the LNA, LO buffer and mixer tails ran at 0.06 to 0.14 V of Vce and the core currents followed vbase rather than the mirror (5.3 mA instead of 6 mA in the LNA at ss_hot). Cause: the vbase diode branch was sized for one Vbe plus 0.28 V at 300 uA with a 0.84 kohm source impedance, and the input pairs' base current pulled it down a further 40 mV. Fix: 500 uA in the branch and 0.36 V above the diode, which raises vbase by 0.1 V and lowers its impedance to about 0.6 kohm. vcas was raised by the same 0.1 V so that the LNA's lower pair keeps 0.7 V of Vce.
+- **Tails in soft saturation.** The first bias tree put vbase only 0.05 to 0.15 V above vtail, so the LNA, LO buffer and mixer tails ran at 0.06 to 0.14 V of Vce and the core currents followed vbase rather than the mirror (5.3 mA instead of 6 mA in the LNA at ss_hot). Cause: the vbase diode branch was sized for one Vbe plus 0.28 V at 300 uA with a 0.84 kohm source impedance, and the input pairs' base current pulled it down a further 40 mV. Fix: 500 uA in the branch and 0.36 V above the diode, which raises vbase by 0.1 V and lowers its impedance to about 0.6 kohm. vcas was raised by the same 0.1 V so that the LNA's lower pair keeps 0.7 V of Vce. This fixed the mixer tails at tt only. It was checked at tt and never at the slow corners, and the LO buffer, whose pair runs at three times the input pairs' density from the same vbase, stayed saturated (next entry).
+- **LO buffer tails saturated on the shared bias.** An operating point of the channel deck on commit 16a5d3a read the buffer's tail Vce at 0.060 V at ss_hot, 0.070 V at ss_cold, 0.131 V at tt and 0.201 V at ff_cold, the LNA's tails at 0.121 to 0.241 V and the mixer tails at 0.126 to 0.253 V. With the base-collector junction forward, the buffer carried about 9.4 mA instead of 12 mA at ss_hot. Its tail node swung about 0.1 V at 60 GHz, and through the tails' base-collector capacitance and forward current 24 to 30 mV peak to peak of that ripple reached the shared vtail (a 1.5 ns transient at tt and ss_hot), so both mixer tails were modulated at 2 fLO with one phase, which turns I and Q apart. Cause: the buffer pair takes its base level from vbase, which is set for the input pairs' density, and its tails shared vtail with every other tail. Fix: the buffer has a base level, a cascode level and a tail level of its own (a second beta helper on iref), vbase and vcas are 0.1 V higher, and vquad 0.08 V higher, so the mixers' transconductors keep their Vce. The channel bench now prints the least tail Vce over the LO cycle (`tail_vce_min_v`, at least 0.23 V at the corners, at ss_cold), the buffer's tail current (11.8 to 12.3 mA) and the 60 GHz ripple on vtail (under 0.1 mV), each held by a project row. Before and after, from the channel bench at code 4 (before: `records/bias_split/run.sh`, which runs the bench of commit 16a5d3a and reads its LO quadrature with this tree's post step; after: `signoff sim signoff/nereid.toml channel --corner CORNER --samples 0` on commit 37617ff, before the trim range was re-centred):
+
+  | Corner | IF quadrature, shared | IF quadrature, split | LO quadrature at the quads, shared / split | Cores' offset, shared / split |
+  |---|---|---|---|---|
+  | tt | 90.53 deg | 93.68 deg | 94.37 / 94.33 deg | -3.83 / -0.65 deg |
+  | ss_hot | 91.98 deg | 93.12 deg | 98.07 / 98.07 deg | -6.09 / -4.95 deg |
+  | ss_cold | 90.15 deg | 93.67 deg | 97.69 / 97.66 deg | -7.54 / -3.99 deg |
+  | ff_cold | 89.69 deg | 92.07 deg | 90.78 / 90.76 deg | -1.09 / +1.32 deg |
+
+  The slow process now moves by 0.55 deg between cold and hot, where it moved by 1.83 deg on the shared bias, which the trim chosen at 27 C could not follow. The hybrids' quadrature at the quads did not move, so the whole change is in the cores' offset.
+- **The beta helper loop rang.** The helper XQhelp is an emitter follower inside a loop with the reference XQref, and it drives every tail base in the channel. After a 5 % step of the reference (`bias_step`), iref overshot by 145 to 171 % and vtail by 50 to 70 %, ringing at 1.5 to 2.7 GHz with a damping ratio of about 0.11 to 0.19. Cause: the loop's unity gain (about 2.6 GHz with only the devices' capacitance at iref) sat above the pole of the helper's emitter, 1/gm against the tail bases and the decoupling. Fix: 300 fF from iref to ground, which makes iref the dominant pole, so the overshoot is under 1 % and every loop node settles within 2.4 ns except vquad (31 ns, without overshoot). The project rows `bias_loop_overshoot` (25 %) and `bias_settling` (40 ns) hold it.
 
 ## LNA
 
@@ -27,6 +38,17 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Route load in series.** The 10 fF route load was first placed in series with the port instead of to ground, which cost 9 dB of LO level. Fix: tie it to ground.
 - **Floating node at ss_hot.** A stand-in load with a node between two coupling capacitors failed its operating point ("timestep too small"). The real `iq_mixer` biases the quad bases on its pins, so the node does not exist in the channel. A pin resistor inside the hybrid was tried and removed, because it would have pulled vquad down.
 - **Trim range off centre with the extracted cores.** With the drawn cores, code 4 read 88.1 deg at tt and 84.8 deg at ff_cold, and the code span reaches about 5.4 deg down but only 3.7 deg up, so ff_cold needed nearly all of it. Fix: the same fixed Cs in every cell, where cells 2 and 4 had carried 7.6 fF more. Code 4 then reads 90.2 deg at tt, 86.1 deg at ff_cold and 94.4 deg at ss_hot.
+- **Trim range off centre after the bias split.** With the buffer on its own bias the cores' offset moved by up to 3.6 deg, and code 4 read 93.68 deg at tt in the channel. The trim's choices at 2.5 V and 27 C (5 ns runs of the channel at codes 0, 4 and 7 for each process and passive case) then lay between codes 0.1 (coils of Q 9 at ss_hot) and 3.6 (slow HBTs with fast passives), and tt wanted code 0.6, three codes below the slow-HBT, fast-passive case. With code 4 at 90 deg at tt that case would want code 7. Fix: cell 2 of each hybrid carries 5.9 fF more fixed Cs and cell 3 5.9 fF less, which moves the code curve down by about 1.5 codes. `records/recentre/run.sh` runs hybrid_ac for the variants tried, at the four corners and the four crossing corners:
+
+  | Variant (fixed Cs of cells 1 to 4) | Code 4 at tt | Largest split change | Largest step ratio |
+  |---|---|---|---|
+  | before (103.8, 100.0, 101.0, 123.0 fF) | 94.42 deg | 0.21 dB (ss_hot) | 1.19 (ss_hot) |
+  | every cell in proportion to its bank (99.9, 107.2, 93.8, 126.9 fF) | 91.60 deg | 0.27 dB (ff_cold) | 1.15 |
+  | end cells only (95.8, 100.0, 101.0, 131.0 fF) | 93.07 deg | 0.30 dB (ff_cold) | 1.13 |
+  | inner cells only, 19 fF apart (103.8, 110.0, 91.0, 123.0 fF) | 91.40 deg | 0.22 dB (ff_cold) | 1.16 |
+  | chosen, inner cells 10.8 fF apart (103.8, 105.9, 95.1, 123.0 fF) | 92.63 deg | 0.19 dB (ff_cold) | 1.16 |
+
+  Moving the inner cells shifts the fast-passive corners by slightly more codes than the slow ones and keeps the split change lowest. The chosen shift puts the choices at half steps 3 (Q 9 coils at ss_hot) to 11 (slow HBTs with fast passives) of the 2 to 12 that codes 1 to 6 allow. Code 4 then reads 91.91 deg at tt in the channel, not within 1 deg of 90 deg. Moving it there would leave the slow-HBT, fast-passive crossing at half step 12 or 13, so code 4 at tt is listed as open.
 - **Even-mode load above its allowance.** The first bank was sized for 17 fF of even-mode load a line and cell, but at 30 GHz it reads 18.3 fF, because the capacitance of the rppd bias resistors at the switch nodes was left out of the sum. Fix: the bank's budget counts the bias resistors' capacitance.
 - **Channel code not set from the command line.** `signoff sim ... --at code_a=7` left the channel deck at code 4, because the deck fixes the code on its own `.param` line. Fix: scratch runs rewrite that line, as the trim bench does.
 - **A vector named `ge` fails.** ngspice reads `ge` in a `let` expression as the comparison operator. Fix: other vector names.
@@ -42,8 +64,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **Peak Vce measures failed.** `meas tran ... max v(a,b)` in a control block reads `v(a,b)` as a vector name and finds none. Fix: form each difference with `let` first and measure the vector.
 - **Quadrature 1.06 degrees off at the default tolerance.** At `reltol=1e-3` the channel read 90.59 degrees at tt, against 89.53 at `reltol=1e-4` and 89.41 at `reltol=1e-5`. With `reltol=1e-3` and a 0.25 ps largest step it read 89.47, so the error is the time step that the default tolerance allows, not the Newton tolerance. Fix: every bench runs at `reltol=1e-4`, which is within about 0.12 degree of the finer runs; a 0.5 ps largest step at `reltol=1e-4` moved the result by under 0.01 degree.
-- **Quadrature read 0.11 degree off at a 1 ps step.** The IF quadrature moves with the square of the largest time step, by about 1.3 degrees per ps² at tt and 4.6 at ff_cold, and tighter reltol, gear and trtol=2 did not remove it. Fix: a 0.2 ps step. On the final netlist it reads within 0.035 degree of a 0.125 ps run at tt and 0.046 degree at ff_cold. On the netlist before the unit devices it read 0.11 degree off at ff_cold, so the margin is thin.
-- **ss_hot figures drift with the step count.** At ss_hot the LO at the quads falls from 0.371 to 0.358 V between a 1 ps and a 0.07 ps step, and the gains by about 0.1 dB between 0.2 and 0.125 ps, with reltol 1e-5, with gear and with self-heating off alike. Only the ss_hot logs show "The temperature limiting function received NaN" during the operating point. Not fixed; listed as open.
+- **Quadrature read 0.11 degree off at a 1 ps step.** On an earlier netlist the IF quadrature at a 1 ps largest step read 0.11 deg off a 0.125 ps run at ff_cold, and tighter reltol, gear and trtol=2 did not remove it. Fix: a 0.2 ps step. With the split bias, `records/step/run.sh 0.125p tt ss_hot` and `records/step/run.sh 1p tt ss_hot` read 93.70 and 93.59 deg at tt and 93.13 and 92.96 deg at ss_hot, against 93.68 and 93.12 deg at 0.2 ps. The error at 1 ps (0.11 and 0.17 deg) is about five times that at 0.2 ps, not the 25 times that a square law would give, so the earlier statement that it grows with the square of the step (1.3 deg per ps²) is withdrawn.
+- **ss_hot figures drift with the step count.** At ss_hot the LO at the quads fell from 0.371 to 0.358 V between a 1 ps and a 0.07 ps step, and the gains by about 0.2 dB between 0.2 and 0.125 ps (21.24 / 21.06 dB against 21.02 / 20.85 dB), with reltol 1e-5, with gear and with self-heating off alike. It went away with the split bias (see the bias tree), so the saturated buffer tails, whose base-collector junctions turned on and off at every LO cycle, were the likeliest cause. With the buffer out of saturation, `records/step/run.sh 0.125p tt ss_hot` reads 93.13 deg and 22.49 / 22.42 dB at ss_hot, against 93.12 deg and 22.49 / 22.43 dB at the bench's 0.2 ps step, and 93.70 against 93.68 deg at tt. The operating point still reports "The temperature limiting function received NaN" once at tt and at ss_hot (not at ss_cold or ff_cold). It was earlier said to appear at ss_hot only, but the logs of the channel bench at tt and of the trim searches at tt, ss_cold and ff_cold on commit 16a5d3a showed it too. The transient that follows converges, and the 0.125 ps runs agree with it, so it is left as a warning.
 - **Bit edges settled into the record.** The trim bits first rose at 100 ps through 1 kohm, and the switch nodes were still settling 5 ns later at ss_hot, which moved the quadrature by 0.2 degree. Fix: the bits are static levels, as the register holds them, so the operating point has the banks in their final state and 1 ns of settling is enough.
 - **A short search record was biased.** Search runs at a 500 MHz IF (RF at 30.5 GHz, 4 ns record after 3 ns of settling) first read 88.43 degrees where the full record read 89.53 at tt, so the search used the full bench. The likely cause was the bit edges above, which were still settling during that short record. With static bits the short search agrees, so it is used again. On one netlist at tt, 2.5 V and 27 C it read 80.934 and 89.969 degrees at codes (0, 0) and (7, 6), where the full 100 MHz record at the same 1 ps step read 80.889 and 89.972, for a quarter of the CPU time.
 - **Channel run over its CPU budget.** One channel run took about 270 s of CPU at tt on an idle core with the schematic cores, against the plan's 90 s. With the extracted cores and their unit devices it takes 391 s at a 1 ps step and 431 s at 0.2 ps. Not fixed; the run times are recorded in the README.
