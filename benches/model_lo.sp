@@ -38,10 +38,8 @@ RTB1 tb1 trim_b1 1k
 RTB2 tb2 trim_b2 1k
 
 * RF PATH
-* The LNA drives the transconductor bases, as in the channel. The cores' own
-* quadrature offset depends on what drives them, and with 50 ohm a side in
-* place of the LNA the model read the channel's quadrature at code 4 0.5 to
-* 2.3 deg off.
+* The LNA drives the transconductor bases, as in the channel. Both cores share
+* them, and the LO quadrature error couples between the cores through them.
 VRFP rfsp 0 sin(0 {rf_emf/2} {rf_freq})
 VRFN rfsn 0 sin(0 {-rf_emf/2} {rf_freq})
 RRFP rfsp rfp 50

@@ -161,8 +161,9 @@ with its severity, what was done about it, and the test or run that covers it no
      - With slow HBTs and fast passives the search takes codes 7 on both hybrids at
        2.5 V and 27 C, at the end of the trim range. Found by the crossing runs.
      - minor
-     - None yet: the phase error after trim is 0.77 deg there. Listed as open, since a
-       bank shifted further down would leave that crossing without span.
+     - The split bias and the re-centred range: cell 2 of each hybrid carries 10.8 fF more
+       fixed Cs than cell 3, and the search now takes codes 6 and 5 there. Every corner
+       and crossing chooses within codes 1 to 6.
      - ``make crossings`` (``hbt_wcs_passive_bcs``), recorded in the crossing runs' notes
    * - 11
      - The LO buffer's tails saturate (0.06 V of Vce at ss_hot, 0.13 V at tt), because

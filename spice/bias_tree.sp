@@ -31,7 +31,7 @@ XRcd ecd gnd gnd rppd w=2e-6 l=14.5e-6 b=0     $ 1.9 kohm, follows vbase up so t
 * BUFFER BASE LEVEL
 * The buffer pair runs at 1 mA per emitter through each crossover, three times
 * the input pairs' density, so it needs its own level 0.2 V above vbase for
-* its tails to keep 0.28 V of Vce at the lowest point of the LO cycle.
+* its tails to keep 0.24 V of Vce at the lowest point of the LO cycle.
 XRblup vcc vbase_lo gnd rppd w=1e-6 l=11.67e-6 b=0 $ 3.1 kohm, 320 uA at tt
 XQbdlo vbase_lo vbase_lo ebdlo gnd npn13G2 Nx=1 $ diode
 XRbdlo ebdlo gnd gnd rppd w=1e-6 l=8.6e-6 b=0  $ 2.3 kohm, 0.7 V above the diode

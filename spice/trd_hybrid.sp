@@ -148,8 +148,8 @@ XRTB32 t2n sb32 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB2
 * CELL 4
 * Cell 4 carries 19 fF more fixed Cs than cell 1. At tt it hardly moves the
 * quadrature, but it narrows the corner spread by 1.5 deg and lifts the split
-* 0.35 to 0.46 dB, most at ff_cold, where the quads' AM-PM (about 7 deg/dB in the
-* channel) turns the split into IF phase.
+* 0.35 to 0.46 dB, most at ff_cold, where the cores turn the I/Q level
+* difference into IF phase (3.5 to 5.9 deg/dB).
 XCEA4 a4 gnd cap_cmim w=1.36u l=1.36u                            $ 3.0 fF, sets the match and split at the isolated end
 XCEB4 b4 gnd cap_cmim w=1.36u l=1.36u                            $ same as XCEA4
 XCSA4 a4 b4 cap_cmim w=6.35u l=6.35u                             $ half of 123.0 fF fixed Cs

@@ -1,0 +1,66 @@
+lo_path: LO buffer, both hybrids, the LNA and the mixer cores, as in the channel
+.include $ROOT/spice/iq_mixer.sp
+
+.param lo_emf=0.8944                          $ 0 dBm available from 100 ohm
+.param rf_emf=8.944e-3                        $ -40 dBm available from 100 ohm
+.param rf_freq=30.5e9                         $ 500 MHz IF
+
+* SUPPLIES AND REFERENCE
+VCC vcc 0 {vdd}
+VDDD vddd 0 {vddd}
+IREF vcc iref 100u
+XBIAS iref vtail vbase vcas vquad vtail_lo vbase_lo vcas_lo vcc 0 bias_tree
+
+* LO PATH
+VLOP losp 0 sin(0 {lo_emf/2} 30e9)
+VLON losn 0 sin(0 {-lo_emf/2} 30e9)
+RLOP losp lop 50
+RLON losn lon 50
+XBUF lop lon lobp lobn vbase_lo vcas_lo vtail_lo vcc 0 lo_buffer
+XWLOBP lobp 0 cparasitic c=5f
+XWLOBN lobn 0 cparasitic c=5f
+XHYBA lobp loip loqp trim_a0 trim_a1 trim_a2 vddd 0 trd_hybrid
+XHYBB lobn loin loqn trim_b0 trim_b1 trim_b2 vddd 0 trd_hybrid
+
+* TRIM DRIVERS
+* The codes come from --at, since a .param of the deck would hold them.
+VTA0 ta0 0 {vddd*(code_a-2*floor(code_a/2))}
+VTA1 ta1 0 {vddd*(floor(code_a/2)-2*floor(code_a/4))}
+VTA2 ta2 0 {vddd*floor(code_a/4)}
+VTB0 tb0 0 {vddd*(code_b-2*floor(code_b/2))}
+VTB1 tb1 0 {vddd*(floor(code_b/2)-2*floor(code_b/4))}
+VTB2 tb2 0 {vddd*floor(code_b/4)}
+RTA0 ta0 trim_a0 1k
+RTA1 ta1 trim_a1 1k
+RTA2 ta2 trim_a2 1k
+RTB0 tb0 trim_b0 1k
+RTB1 tb1 trim_b1 1k
+RTB2 tb2 trim_b2 1k
+
+* RF PATH
+VRFP rfsp 0 sin(0 {rf_emf/2} {rf_freq})
+VRFN rfsn 0 sin(0 {-rf_emf/2} {rf_freq})
+RRFP rfsp rfp 50
+RRFN rfsn rfn 50
+XLNA rfp rfn rfop rfon vbase vcas vtail vcc 0 lna
+XWRFP rfop 0 cparasitic c=8f
+XWRFN rfon 0 cparasitic c=8f
+
+* MIXER
+XMIX rfop rfon loip loin loqp loqn ifip ifin ifqp ifqn vbase vquad vtail vcc 0 iq_mixer
+CIFIP ifip 0 0.5p
+CIFIN ifin 0 0.5p
+CIFQP ifqp 0 0.5p
+CIFQN ifqn 0 0.5p
+
+.control
+set num_threads=1
+save lobp lobn loip loin loqp loqn ifip ifin ifqp ifqn
+tran 0.1p 5n 0 0.2p
+let vif_i = v(ifip) - v(ifin)
+let vif_q = v(ifqp) - v(ifqn)
+wrdata lo_path_if.txt vif_i vif_q
+wrdata lo_path_pins.txt v(loip) v(loin) v(loqp) v(loqn)
+wrdata lo_path_buffer.txt v(lobp) v(lobn)
+.endc
+.end

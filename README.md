@@ -18,59 +18,68 @@ The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits 
 
 ## Results
 
-Every figure below comes from run E, `.ci/run` in a clean clone of commit 7ea6d76 with an empty HOME, which took 1160 s on the 8-core machine and ended SIGNOFF PASS for `iq_mixer_core` and SIGNOFF OPEN for `nereid`, with only the pending row `mixer_lo_slope` missed. Run D, the same on the commit before (0b3f0ee), gave the same figure for every row. The last column gives each figure's source. "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics, "schematic" a bench without the cores' extraction, and "model" the Python model.
+Every figure below comes from run F, `.ci/run` in a clean clone of commit ff76bda with an empty HOME, which took 1217 s on the 8-core machine and ended SIGNOFF PASS for `iq_mixer_core` and SIGNOFF OPEN for `nereid`, with only the pending row `mixer_lo_slope` missed. Later commits change comments, records and documents only, not the netlists or benches. The last column gives each figure's source. "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics, "schematic" a bench without the cores' extraction, and "model" the Python model.
 
 At the reset code 4 on both hybrids:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Quadrature, Q lag behind I | 90.53 deg | 91.98 deg | 90.15 deg | 89.69 deg | 45 to 135 deg | layout |
-| Conversion gain, I / Q | 27.59 / 27.51 dB | 21.56 / 21.40 dB | 29.16 / 28.95 dB | 31.29 / 31.34 dB | at least 14 dB | layout |
-| I/Q amplitude imbalance | 0.08 dB | 0.17 dB | 0.21 dB | 0.04 dB | reported only before trim | layout |
-| LO fundamental at the I / Q quads | 0.355 / 0.355 V | 0.338 / 0.322 V | 0.394 / 0.380 V | 0.335 / 0.337 V | at least 0.32 V (plan) | layout |
-| Supply power | 62.4 mW | 54.7 mW | 60.7 mW | 65.9 mW | at most 82 mW at tt | layout |
-| Peak Vce, devices whose base cannot sink | 1.04 V | 1.01 V | 1.13 V | 1.10 V | at most 1.4 V (project row) | layout |
-| LNA input S11, differential 100 ohm | -42.7 dB | -16.8 dB | -25.6 dB | -16.0 dB | at most -10 dB | schematic |
-| LNA noise figure at 30 GHz | 2.71 dB | 4.24 dB | 2.45 dB | 1.81 dB | at most 6 dB | schematic |
+| Quadrature, Q lag behind I | 91.91 deg | 90.96 deg | 91.47 deg | 90.75 deg | 45 to 135 deg | layout |
+| LO quadrature at the quad bases, Q lead over I at 30 GHz | 92.57 deg | 96.10 deg | 95.72 deg | 89.13 deg | | layout |
+| Cores' own offset, IF less LO quadrature | -0.65 deg | -5.14 deg | -4.24 deg | +1.63 deg | | layout |
+| Conversion gain, I / Q | 27.61 / 27.63 dB | 22.48 / 22.43 dB | 29.24 / 29.14 dB | 31.34 / 31.39 dB | at least 14 dB | layout |
+| I/Q amplitude imbalance | 0.02 dB | 0.05 dB | 0.10 dB | 0.06 dB | reported only before trim | layout |
+| LO fundamental at the I / Q quads | 0.345 / 0.347 V | 0.368 / 0.351 V | 0.387 / 0.374 V | 0.328 / 0.333 V | at least 0.32 V (plan) | layout |
+| Least tail Vce over the LO cycle, LNA, buffer and mixers | 0.313 V | 0.245 V | 0.229 V | 0.360 V | at least 0.2 V (project row) | layout |
+| LO buffer tail current | 11.89 mA | 11.82 mA | 12.34 mA | 11.89 mA | 11.4 to 12.6 mA (project row) | layout |
+| 60 GHz ripple on the mixer tails' bias, peak | 0.065 mV | 0.115 mV | 0.046 mV | 0.106 mV | at most 1 mV (project row) | layout |
+| Supply power | 64.5 mW | 60.3 mW | 62.7 mW | 68.3 mW | at most 82 mW at tt | layout |
+| Peak Vce, devices whose base cannot sink | 0.96 V | 1.01 V | 1.04 V | 1.03 V | at most 1.4 V (project row) | layout |
+| LNA input S11, differential 100 ohm | -42.5 dB | -17.0 dB | -25.5 dB | -16.0 dB | at most -10 dB | schematic |
+| LNA noise figure at 30 GHz | 2.70 dB | 4.22 dB | 2.45 dB | 1.81 dB | at most 6 dB | schematic |
 | LNA stability factor mu, 1 to 100 GHz | 1.166 | 1.166 | 1.167 | 1.166 | above 1 | schematic |
-| Hybrid quadrature at the quad bases, codes 0 / 4 / 7 | 89.6 / 94.4 / 97.9 deg | 92.3 / 98.2 / 102.1 deg | 92.0 / 97.9 / 101.9 deg | 86.7 / 90.7 / 93.7 deg | no limit | schematic |
-| Largest over smallest code step | 1.10 | 1.18 | 1.16 | 1.05 | at most 1.2 (project row) | schematic |
-| Split change over the codes | 0.06 dB | 0.21 dB | 0.17 dB | 0.15 dB | at most 0.25 dB (project row) | schematic |
+| Bias loop overshoot after a 5 % reference step | 0.66 % | 0.69 % | 0.58 % | 0.77 % | at most 25 % (project row) | layout |
+| Bias settling to 2 % (vquad, the slowest) | 25.4 ns | 31.1 ns | 30.1 ns | 20.8 ns | at most 40 ns (project row) | layout |
+| Hybrid quadrature at the quad bases, codes 0 / 4 / 7 | 87.8 / 92.6 / 96.1 deg | 90.3 / 96.2 / 100.2 deg | 90.1 / 95.9 / 100.0 deg | 85.1 / 89.1 / 92.0 deg | no limit | schematic |
+| Largest over smallest code step | 1.09 | 1.16 | 1.14 | 1.06 | at most 1.2 (project row) | schematic |
+| Split change over the codes | 0.09 dB | 0.17 dB | 0.13 dB | 0.19 dB | at most 0.25 dB (project row) | schematic |
 | Difference of the I and Q LO port loads | 0.072 fF | 0.073 fF | 0.073 fF | 0.072 fF | at most 1 fF (project row) | schematic |
-| Mixer IF gain slope, 0.2 to 0.28 V of LO | 0.104 dB/dB | 0.266 dB/dB | 0.083 dB/dB | 0.005 dB/dB | at most 0.25 dB/dB (project row, open) | layout |
+| Mixer IF gain slope, 0.2 to 0.28 V of LO | 0.103 dB/dB | 0.268 dB/dB | 0.082 dB/dB | 0.005 dB/dB | at most 0.25 dB/dB (project row, open) | layout |
 
-The hybrid's quadrature at the quad bases reads 1 to 8 deg above the channel's IF quadrature, because the cores add an offset of their own (the model's section).
+The cores' offset is what the mixer cores add to the hybrids' LO quadrature, and it depends on the LO drive at the quads (the model's section). Code 4 reads 1.91 deg above 90 deg at tt, not within 1 deg, because the range is placed so that every corner and crossing trims within codes 1 to 6 (listed in `signoff/pending`).
 
 After trim, with the pair chosen at 2.5 V and 27 C for each process corner and held at the corner's own conditions:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | 10 mismatch samples at tt | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Chosen codes A, B | 4, 3 | 4, 4 | 4, 4 | 5, 5 | 4, 3 | | layout |
-| Quadrature | 89.95 deg | 91.98 deg | 90.15 deg | 90.44 deg | 88.73 to 91.08 deg | | layout |
-| Phase error | 0.05 deg | 1.98 deg | 0.15 deg | 0.44 deg | at most 1.27 deg | at most 3 deg (1.5 deg at tt, stretch) | layout |
-| I/Q amplitude imbalance | 0.07 dB | 0.17 dB | 0.21 dB | 0.02 dB | at most 0.31 dB | at most 1 dB | layout |
-| Model's quadrature at the same codes | 89.96 deg | 91.96 deg | 90.42 deg | 90.75 deg | | | model |
-| Model against transistors | 0.01 deg | 0.03 deg | 0.27 deg | 0.31 deg | | at most 1 deg | model and layout |
+| Chosen codes A, B | 3, 2 | 3, 3 | 3, 3 | 3, 2 | 3, 2 in every sample | | layout |
+| Quadrature | 90.33 deg | 89.36 deg | 89.97 deg | 89.90 deg | 89.01 to 91.18 deg | | layout |
+| Phase error | 0.33 deg | 0.64 deg | 0.03 deg | 0.10 deg | at most 1.18 deg | at most 3 deg (1.5 deg at tt, stretch) | layout |
+| I/Q amplitude imbalance | 0.05 dB | 0.03 dB | 0.08 dB | 0.10 dB | at most 0.11 dB | at most 1 dB | layout |
+| Model's quadrature at the same codes | 90.05 deg | 89.41 deg | 90.03 deg | 89.13 deg | | | model |
+| Model against transistors | 0.28 deg | 0.06 deg | 0.06 deg | 0.77 deg | | at most 1 deg | model and layout |
+
+The phase error after trim is at most 0.64 deg at the corners, under the 1 deg that the split bias was expected to give. At ss_hot and ff_cold the trim bench was also run with its 10 mismatch samples outside CI (`make trim CORNER=ss SAMPLES=10` and `CORNER=ff`): the worst samples read 2.07 and 1.60 deg, against 3 deg, where the worst sample at ss_hot read 3.34 deg before the bias was split (`doc/crossings.md`).
 
 The model, with its own pair chosen from its nominal block runs:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Chosen codes A, B | 4, 3 | 4, 3 | 4, 3 | 5, 5 | | model |
-| Phase error after trim | 0.04 deg | 1.16 deg | 0.37 deg | 0.75 deg | | model |
-| I/Q amplitude imbalance after trim | 0.08 dB | 0.17 dB | 0.20 dB | 0.05 dB | | model |
-| Image rejection, ideal IF quadrature combiner | 47.1 dB | 37.2 dB | 38.5 dB | 43.0 dB | at least 22 dB (30 dB stretch) | model |
-| Conversion gain, I / Q | 27.36 / 27.29 dB | 21.38 / 21.22 dB | 28.89 / 28.69 dB | 31.14 / 31.19 dB | | model |
-| Channel noise figure, estimate from .noise | 4.45 dB | 8.46 dB | 4.26 dB | 2.63 dB | | model |
-| Cores' own quadrature offset | -3.79 deg | -6.17 deg | -7.47 deg | -1.01 deg | | model's LO path run |
+| Chosen codes A, B | 3, 2 | 3, 3 | 3, 3 | 3, 3 | | model |
+| Phase error after trim | 0.05 deg | 0.59 deg | 0.03 deg | 0.35 deg | | model |
+| I/Q amplitude imbalance after trim | 0.02 dB | 0.05 dB | 0.10 dB | 0.06 dB | | model |
+| Image rejection, ideal IF quadrature combiner | 57.8 dB | 44.7 dB | 44.5 dB | 46.7 dB | at least 22 dB (30 dB stretch) | model |
+| Conversion gain, I / Q | 27.38 / 27.40 dB | 22.18 / 22.13 dB | 28.96 / 28.86 dB | 31.19 / 31.25 dB | | model |
+| Channel noise figure, estimate from .noise | 4.43 dB | 7.94 dB | 4.21 dB | 2.62 dB | | model |
+| Cores' own quadrature offset | -0.64 deg | -5.11 deg | -4.28 deg | +1.66 deg | | model's LO path run |
 
-The drawn core alone, in `core_match` with equal LO on both cores, differs by 0.018 to 0.171 dB between its I and Q gains over the 10 mismatch samples at tt, against 0.3 dB, with DRC clean and LVS matched (layout).
+The drawn core alone, in `core_match` with equal LO on both cores, differs by 0.019 to 0.162 dB between its I and Q gains over the 10 mismatch samples at tt, against 0.3 dB, with DRC clean and LVS matched (layout).
 
-The trim register meets its rows in run E: no failure in its testbench, no unknown output bit after reset, 15.119 ns of setup slack and 0.182 ns of hold slack at the worst of the slow and fast corners with the 5 % derate, and no violation left by the router. Every planted fault was caught.
+The trim register meets its rows in run F: no failure in its testbench, no unknown output bit after reset, 15.119 ns of setup slack and 0.182 ns of hold slack at the worst of the slow and fast corners with the 5 % derate, and no violation left by the router. Every planted fault was caught.
 
-Outside CI, the crossing runs on commit 7ea6d76 (slow and cold at 2.625 V, fast and hot at 2.375 V, slow HBTs against fast passives and the reverse, coils of Q 9 at ss_hot and Q 17 at ff_cold) meet every specification row that their benches print, with at least 19.1 dB of gain and at most 1.87 deg of phase error after trim. Two project rows miss there, the LO slope with slow HBTs at 125 C and the bank's evenness with Q 9 coils, and the slow-HBT, fast-passive crossing trims at the end of the code range. The figures and commands are in `doc/crossings.md`.
+Outside CI, the crossing runs on commit 55396c0 (slow and cold at 2.625 V, fast and hot at 2.375 V, slow HBTs against fast passives and the reverse, coils of Q 9 at ss_hot and Q 17 at ff_cold) meet every specification row that their benches print, with at least 19.38 dB of gain and at most 1.21 deg of phase error after trim, and every case trims within codes 1 to 6. Every tail keeps at least 0.245 V there. Three project rows miss in the crossings: the LO slope with slow HBTs at 125 C, the buffer current with slow HBTs and fast passives at 125 C (10.97 mA) and with fast HBTs and slow passives at -40 C (12.62 mA), and the bank's split change with Q 9 coils. The figures and commands are in `doc/crossings.md`.
 
-The one specification row still missed is the mixer's LO slope at ss_hot on the extracted cores, 0.266 against 0.25 dB/dB, after three recorded attempts (the design failures). It is listed in `signoff/pending` with its best figure, together with the plan's CPU time of one channel run and the step dependence of the ss_hot gains.
+The one specification row still missed is the mixer's LO slope at ss_hot on the extracted cores, 0.268 against 0.25 dB/dB, after three recorded attempts (the design failures). It is listed in `signoff/pending` with its best figure, together with the plan's CPU time of one channel run, the reset code's place at tt and the crossing misses.
 
 ## Use
 
@@ -111,6 +120,22 @@ Other targets:
 | `vddd` | supply | 1.08 to 1.32 V | trim bit inverters only |
 | `gnd` | ground | 0 V | also the substrate |
 
+## Bias
+
+The bias tree takes the 100 uA reference into XQref, a mirror reference with 0.2 V of degeneration, whose loop is closed by two beta helpers on iref. One helper drives vtail for the LNA and the mixer tails and the quad base sink, and the other drives vtail_lo for the LO buffer's tails alone, so the buffer's 2xLO ripple stays off every other bias node. 300 fF on iref makes it the loop's dominant pole. The base and cascode levels are resistor and diode branches from vcc.
+
+| Level | At tt | Feeds |
+|---|---|---|
+| `vtail` | 0.99 V | LNA tails, mixer tails, quad base sink |
+| `vbase` | 1.31 V | LNA input pair, mixer transconductors |
+| `vcas` | 2.11 V | LNA cascodes |
+| `vquad` | 1.94 V | quad bases, a fixed drop below vcc |
+| `vtail_lo` | 0.99 V | LO buffer tails |
+| `vbase_lo` | 1.51 V | LO buffer pair, which runs at three times the input pairs' density |
+| `vcas_lo` | 2.25 V | LO buffer cascodes |
+
+The channel bench prints the least tail Vce over the LO cycle, the buffer's tail current and the 60 GHz ripple on vtail, and the `bias_step` bench steps the reference by 5 % with the whole channel as load and prints the loop's overshoot and settling. Each has a project row.
+
 ## Trim procedure
 
 The code is chosen for each process corner at 2.5 V and 27 C without mismatch, then held at the corner's own supply and temperature and in every mismatch sample. The search measures A = B = 0 and A = B = 7, interpolates the half step (a pair with A and B one code apart) nearest the zero of the quadrature error, and measures it. The crossing of the three measured points then picks the pair, so the half step follows the sign of the residual even on a bowed code curve. That is at most three search runs and one held run at the corner's conditions, whose phase error and imbalance are the trim bench's figures.
@@ -134,9 +159,9 @@ The search runs only rank the codes, so they are short: RF at 30.5 GHz gives a 5
 | Mixer | `benches/model_mixer.sp` | transient of the mixer alone at 0.3 and 0.4 V of LO | the gain's slope against LO level for each core |
 | Front end | `benches/model_rf.sp` | `.noise` at 30 GHz and 100 MHz, AC | LNA noise figure and gain, mixer IF noise, IF load at 100 and 500 MHz |
 
-The model follows the production procedure. For each process corner it chooses the pair from the hybrid and LO path runs at 2.5 V and 27 C without mismatch, among the same half steps as the transistor search, and then evaluates that pair with the corner's own runs. The trim bench runs the hybrid and LO path blocks under the held run's own header beside it and prints `model_error_deg`, the absolute difference of the model's and the transistors' signed quadrature at the transistors' chosen pair. It leaves the model out of a mismatch sample, because each deck draws the kit's mismatch in its own instance order, so the model's blocks would hold a different sample from the channel's. In run D, before this was done, the model missed the samples' quadrature by 0.02 to 1.12 deg, against 0.01 to 0.31 deg at the corners.
+The model follows the production procedure. For each process corner it chooses the pair from the hybrid and LO path runs at 2.5 V and 27 C without mismatch, among the same half steps as the transistor search, and then evaluates that pair with the corner's own runs. The trim bench runs the hybrid and LO path blocks under the held run's own header beside it and prints `model_error_deg`, the absolute difference of the model's and the transistors' signed quadrature at the transistors' chosen pair. It leaves the model out of a mismatch sample, because each deck draws the kit's mismatch in its own instance order, so the model's blocks would hold a different sample from the channel's. In run D (commit 0b3f0ee), before this was done, the model missed the samples' quadrature by 0.02 to 1.12 deg, against 0.01 to 0.31 deg at the corners.
 
-The cores add their own quadrature offset of -1 to -7.5 deg, depending on the corner, and it depends on the LO buffer and the LNA as well as on the cores. With ideal LO sources at the pins the mixer alone read +0.24 deg at tt, and with ideal sources into the two hybrids +0.74 deg, where the channel reads -3.8 deg. The LO path run is therefore the whole channel at code 4 with a short record, and the model's own part is the code dependence of the hybrids, the gain slope, the image rejection and the noise (see the design failures).
+The cores add their own quadrature offset to the LO quadrature at the quads, -5.1 deg at ss_hot to +1.7 deg at ff_cold at code 4. `records/offset/run.sh` takes it apart by replaying each corner's pin waveforms on ideal sources: most of it is the LO buffer's second harmonic, which both hybrids pass to the quad bases as common mode, more at the near-end (loq) ports, and the rest comes from the odd harmonics, the I/Q level difference (3.5 to 5.9 deg/dB) and a coupling of the LO quadrature error through the transconductor bases that the two cores share. It depends on the LO drive, not on the cores' own corner, and it moves with the trim code by up to 2.5 deg between codes 0 and 7. The LO path run is therefore the whole channel at code 4 with a short record, and the model's own part is the code dependence of the hybrids, the gain slope, the image rejection and the noise (see the design failures). Holding the code-4 offset at every code is the model's largest approximation away from code 4.
 
 ## Trim register
 
@@ -164,9 +189,9 @@ The testbench `tb/trim_reg_tb.sv` checks the register against a reference model 
 
 ## Run time
 
-One channel run with the extracted cores takes 431 s of CPU at tt at its 0.2 ps step and 391 s at 1 ps, measured side by side at a load of about 4 on the 8-core machine. The device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve. That is almost five times the plan's 90 s, which is listed as open.
+One channel run with the extracted cores took 290 s of user CPU at tt at its 0.2 ps step with the split bias (`/usr/bin/time` around `signoff sim signoff/nereid.toml channel --corner tt -j 1`, at a load of about 13 on the 8-core machine), where the netlist with the shared bias took 431 s. The device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve. That is about three times the plan's 90 s, which is listed as open.
 
-The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.2 ps step, beside the model's hybrid and LO path blocks. The model bench runs six blocks side by side, and the trim register's flow takes about a minute. Run E, the whole CI on a clean clone, took 1160 s on 8 cores, 1069 s of it in the `nereid` rows, against the 30 minute aim (run D, which still ran the model in the mismatch samples, took 1315 s with crossing runs at low priority beside it). It has not been timed on a 2-core machine, where we would expect well over an hour.
+The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.2 ps step, beside the model's hybrid and LO path blocks. The model bench runs six blocks side by side, the bias step bench takes about 25 s a corner, and the trim register's flow takes about a minute. Run F, the whole CI on a clean clone, took 1217 s on 8 cores against the 30 minute aim (run E on commit 7ea6d76 took 1160 s). It has not been timed on a 2-core machine, where we would expect well over an hour.
 
 ## Mixer core layout
 
@@ -208,5 +233,6 @@ A slip of the coils to 26 pH (two digits exchanged) was tried first. It still me
 | `nereid/` | the hybrid calculator, the phase meter, the channel post-processing, the trim search, the model, the trim register's and flow's bench scripts and the datasheet writer |
 | `signoff/` | the sign-off configurations (`nereid`, kind models, and `iq_mixer_core`, kind analog), the locked limits and the pending list |
 | `crossings/` | the crossing corners and the script behind `make crossings` |
+| `records/` | scripts and decks of the recorded runs outside CI: the split bias before and after, the time step, the re-centring variants and the cores' offset |
 | `tests/` | pytest, with `tests/cases/` for the project's own inputs, `tests/fixtures/` for figures typed in from elsewhere and `tests/faults/` for the planted faults |
 | `doc/` | the datasheet and its plots, the design review table, the design failure notes, the crossing runs and the layout picture |

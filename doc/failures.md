@@ -5,7 +5,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Bias tree
 
 - **Tails in soft saturation.** The first bias tree put vbase only 0.05 to 0.15 V above vtail, so the LNA, LO buffer and mixer tails ran at 0.06 to 0.14 V of Vce and the core currents followed vbase rather than the mirror (5.3 mA instead of 6 mA in the LNA at ss_hot). Cause: the vbase diode branch was sized for one Vbe plus 0.28 V at 300 uA with a 0.84 kohm source impedance, and the input pairs' base current pulled it down a further 40 mV. Fix: 500 uA in the branch and 0.36 V above the diode, which raises vbase by 0.1 V and lowers its impedance to about 0.6 kohm. vcas was raised by the same 0.1 V so that the LNA's lower pair keeps 0.7 V of Vce. This fixed the mixer tails at tt only. It was checked at tt and never at the slow corners, and the LO buffer, whose pair runs at three times the input pairs' density from the same vbase, stayed saturated (next entry).
-- **LO buffer tails saturated on the shared bias.** An operating point of the channel deck on commit 16a5d3a read the buffer's tail Vce at 0.060 V at ss_hot, 0.070 V at ss_cold, 0.131 V at tt and 0.201 V at ff_cold, the LNA's tails at 0.121 to 0.241 V and the mixer tails at 0.126 to 0.253 V. With the base-collector junction forward, the buffer carried about 9.4 mA instead of 12 mA at ss_hot. Its tail node swung about 0.1 V at 60 GHz, and through the tails' base-collector capacitance and forward current 24 to 30 mV peak to peak of that ripple reached the shared vtail (a 1.5 ns transient at tt and ss_hot), so both mixer tails were modulated at 2 fLO with one phase, which turns I and Q apart. Cause: the buffer pair takes its base level from vbase, which is set for the input pairs' density, and its tails shared vtail with every other tail. Fix: the buffer has a base level, a cascode level and a tail level of its own (a second beta helper on iref), vbase and vcas are 0.1 V higher, and vquad 0.08 V higher, so the mixers' transconductors keep their Vce. The channel bench now prints the least tail Vce over the LO cycle (`tail_vce_min_v`, at least 0.23 V at the corners, at ss_cold), the buffer's tail current (11.8 to 12.3 mA) and the 60 GHz ripple on vtail (under 0.1 mV), each held by a project row. Before and after, from the channel bench at code 4 (before: `records/bias_split/run.sh`, which runs the bench of commit 16a5d3a and reads its LO quadrature with this tree's post step; after: `signoff sim signoff/nereid.toml channel --corner CORNER --samples 0` on commit 37617ff, before the trim range was re-centred):
+- **LO buffer tails saturated on the shared bias.** `records/bias_split/run.sh`, which runs this tree's channel bench on the netlist of commit 16a5d3a, read the least tail Vce over the LO cycle at 0.058 V at ss_hot, 0.062 V at ss_cold, 0.110 V at tt and 0.180 V at ff_cold, in every case in the buffer's tails, whose base-collector junctions were forward, with the LNA's and the mixers' tails at 0.10 to 0.25 V. The buffer's tail current read 10.64 mA at ss_hot against 12 mA. Its tail node swung at 60 GHz, and through the tails' base-collector capacitance and forward current 10.6 to 13.3 mV (peak, 60 GHz) of that ripple reached the shared vtail, so both mixer tails were modulated at 2 fLO with one phase, which turns I and Q apart. Cause: the buffer pair takes its base level from vbase, which is set for the input pairs' density, and its tails shared vtail with every other tail. Fix: the buffer has a base level, a cascode level and a tail level of its own (a second beta helper on iref), vbase and vcas are 0.1 V higher, and vquad 0.08 V higher, so the mixers' transconductors keep their Vce. The channel bench now prints the least tail Vce over the LO cycle (`tail_vce_min_v`, at least 0.23 V at the corners, at ss_cold), the buffer's tail current (11.8 to 12.3 mA) and the 60 GHz ripple on vtail (under 0.1 mV), each held by a project row. Before and after, from the channel bench at code 4 (before: `records/bias_split/run.sh`, which runs the bench of commit 16a5d3a and reads its LO quadrature with this tree's post step; after: `signoff sim signoff/nereid.toml channel --corner CORNER --samples 0` on commit 37617ff, before the trim range was re-centred):
 
   | Corner | IF quadrature, shared | IF quadrature, split | LO quadrature at the quads, shared / split | Cores' offset, shared / split |
   |---|---|---|---|---|
@@ -38,7 +38,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Route load in series.** The 10 fF route load was first placed in series with the port instead of to ground, which cost 9 dB of LO level. Fix: tie it to ground.
 - **Floating node at ss_hot.** A stand-in load with a node between two coupling capacitors failed its operating point ("timestep too small"). The real `iq_mixer` biases the quad bases on its pins, so the node does not exist in the channel. A pin resistor inside the hybrid was tried and removed, because it would have pulled vquad down.
 - **Trim range off centre with the extracted cores.** With the drawn cores, code 4 read 88.1 deg at tt and 84.8 deg at ff_cold, and the code span reaches about 5.4 deg down but only 3.7 deg up, so ff_cold needed nearly all of it. Fix: the same fixed Cs in every cell, where cells 2 and 4 had carried 7.6 fF more. Code 4 then reads 90.2 deg at tt, 86.1 deg at ff_cold and 94.4 deg at ss_hot.
-- **Trim range off centre after the bias split.** With the buffer on its own bias the cores' offset moved by up to 3.6 deg, and code 4 read 93.68 deg at tt in the channel. The trim's choices at 2.5 V and 27 C (5 ns runs of the channel at codes 0, 4 and 7 for each process and passive case) then lay between codes 0.1 (coils of Q 9 at ss_hot) and 3.6 (slow HBTs with fast passives), and tt wanted code 0.6, three codes below the slow-HBT, fast-passive case. With code 4 at 90 deg at tt that case would want code 7. Fix: cell 2 of each hybrid carries 5.9 fF more fixed Cs and cell 3 5.9 fF less, which moves the code curve down by about 1.5 codes. `records/recentre/run.sh` runs hybrid_ac for the variants tried, at the four corners and the four crossing corners:
+- **Trim range off centre after the bias split.** With the buffer on its own bias the cores' offset moved by up to 3.6 deg, and code 4 read 93.68 deg at tt in the channel. After the re-centring below, the trim searches at 2.5 V and 27 C choose half steps 3 (coils of Q 9 at ss_hot) to 11 (slow HBTs with fast passives), and tt reads 91.91 deg at code 4 (`make crossings`, `make trim`, the channel bench). The re-centring moved the code curve by about 1.5 codes at every corner (hybrid_ac below), so before it the choices would have lain about three half steps lower, at half step 0 for the Q 9 coils. The slow-HBT, fast-passive case sits about three codes above tt's choice, so with code 4 at 90 deg at tt it would want code 7. Fix: cell 2 of each hybrid carries 5.9 fF more fixed Cs and cell 3 5.9 fF less, which moves the code curve down by about 1.5 codes. `records/recentre/run.sh` runs hybrid_ac for the variants tried, at the four corners and the four crossing corners:
 
   | Variant (fixed Cs of cells 1 to 4) | Code 4 at tt | Largest split change | Largest step ratio |
   |---|---|---|---|
@@ -48,12 +48,12 @@ Each entry is a failure met while building the channel, with its cause and the f
   | inner cells only, 19 fF apart (103.8, 110.0, 91.0, 123.0 fF) | 91.40 deg | 0.22 dB (ff_cold) | 1.16 |
   | chosen, inner cells 10.8 fF apart (103.8, 105.9, 95.1, 123.0 fF) | 92.63 deg | 0.19 dB (ff_cold) | 1.16 |
 
-  Moving the inner cells shifts the fast-passive corners by slightly more codes than the slow ones and keeps the split change lowest. The chosen shift puts the choices at half steps 3 (Q 9 coils at ss_hot) to 11 (slow HBTs with fast passives) of the 2 to 12 that codes 1 to 6 allow. Code 4 then reads 91.91 deg at tt in the channel, not within 1 deg of 90 deg. Moving it there would leave the slow-HBT, fast-passive crossing at half step 12 or 13, so code 4 at tt is listed as open.
+  Moving the inner cells shifts the fast-passive corners by slightly more codes than the slow ones and keeps the split change lowest. The chosen shift puts the choices at half steps 3 to 11 of the 2 to 12 that codes 1 to 6 allow. Code 4 then reads 91.91 deg at tt in the channel, not within 1 deg of 90 deg. Moving it there would leave the slow-HBT, fast-passive crossing at half step 12 or 13, so code 4 at tt is listed as open.
 - **Even-mode load above its allowance.** The first bank was sized for 17 fF of even-mode load a line and cell, but at 30 GHz it reads 18.3 fF, because the capacitance of the rppd bias resistors at the switch nodes was left out of the sum. Fix: the bank's budget counts the bias resistors' capacitance.
 - **Channel code not set from the command line.** `signoff sim ... --at code_a=7` left the channel deck at code 4, because the deck fixes the code on its own `.param` line. Fix: scratch runs rewrite that line, as the trim bench does.
 - **A vector named `ge` fails.** ngspice reads `ge` in a `let` expression as the comparison operator. Fix: other vector names.
 - **Uneven steps and a moving split at ss_hot and ss_cold.** With equal banks in every cell, hybrid_ac read a step ratio of 1.42 and a split change of 0.44 dB at ss_hot. About 0.23 dB of that came from the on switches, whose Q falls to 8 or 9 when hot, so the pattern of their loss between cells 1, 3 and 2, 4 moves the split to first order; the rest comes from the capacitance change itself, because the real ports break the ladder's symmetry. Fix: wider MSB switches (about 1.2 um of width per fF of MIM), the end cells' banks at 0.54 of the inner ones, and the fixed Cs set cell by cell. Step ratio at most 1.18 and split change at most 0.21 dB at the four corners.
-- **Half end banks lost the reach.** A bank with half banks in the end cells met both rows but read only 84.6 deg at code 7 in the channel at ff_cold. Its split fell with the code there, and the quads turn split into IF phase at about 7 deg per dB at ff_cold, so the hybrid's quadrature alone did not predict the channel. Fix: cell 4 carries 19 fF more fixed Cs than cell 1, which lifts the split at ff_cold and narrows the corner spread by 1.5 deg.
+- **Half end banks lost the reach.** A bank with half banks in the end cells met both rows but read only 84.6 deg at code 7 in the channel at ff_cold. Its split fell with the code there, and the channel turned split into IF phase at about 7 deg per dB at ff_cold (the level alone gives 3.5 to 5.9 deg/dB, see the Model section), so the hybrid's quadrature alone did not predict the channel. Fix: cell 4 carries 19 fF more fixed Cs than cell 1, which lifts the split at ff_cold and narrows the corner spread by 1.5 deg.
 - **Unequal end banks failed the ladder test.** A bank with different banks in cells 1 and 4 met the rows and the reach, but switching it alike in all cells moved the ladder's quadrature almost as far as the trim itself. The ladder's sensitivities are mirror-odd, so symmetric switching stays small only with equal banks in cells 1 and 4 and in cells 2 and 3. Fix: mirrored banks.
 - **Bit inverter outputs are not AC ground.** Treating them as ground in a bank model moved the quadrature by 0.27 deg and the split by 0.06 dB. Fix: the model includes the inverters' output admittance.
 - **Port admittances wrong through large coupling capacitors.** Characterisation decks that drove each port through a 1 F capacitor gave admittances up to 10 % off. Fix: drive each port with a voltage source at its DC level.
@@ -94,7 +94,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 ## Model
 
-- **The cores' quadrature offset missing from block runs.** The LO quadrature that the hybrids' AC transfers give matches the 30 GHz fundamentals at the channel's quad pins within 0.2 deg at every corner, but the channel's IF quadrature sits 3.8 deg below it at tt (6.1 at ss_hot, 7.5 at ss_cold, 1.1 at ff_cold). A mixer run with ideal 90 deg LO sources through 50 ohm read +0.24 deg at tt, the same with the LNA in front read +0.24 deg, ideal sources into the two hybrids read +0.74 deg, and ideal sources that replay the channel's own differential LO waveforms at the pins read -0.37 deg. With the LO buffer in the path and 50 ohm RF sources it read -4.4 deg, and the model then missed the channel's quadrature at code 4 by 0.52, 0.79, 0.55 and 2.26 deg at tt, ss_hot, ss_cold and ff_cold. The offset needs both the buffer and the LNA and moves with the corner. The mechanism was not isolated; the common-mode part of the LO at the pins, which the replayed waveforms leave out, is the likeliest path. Fix: the model's LO path run holds the buffer, both hybrids, the cores and the LNA, which puts the model within 0.3 deg of the channel at code 4 at all four corners.
+- **The cores' quadrature offset missing from block runs.** (Shared bias, commit 7ea6d76 and before; the ideal-source figures below come from scratch runs that no deck kept, and the next entry replaces them.) The LO quadrature that the hybrids' AC transfers give matches the 30 GHz fundamentals at the channel's quad pins within 0.2 deg at every corner, but the channel's IF quadrature sits 3.8 deg below it at tt (6.1 at ss_hot, 7.5 at ss_cold, 1.1 at ff_cold). A mixer run with ideal 90 deg LO sources through 50 ohm read +0.24 deg at tt, the same with the LNA in front read +0.24 deg, ideal sources into the two hybrids read +0.74 deg, and ideal sources that replay the channel's own differential LO waveforms at the pins read -0.37 deg. With the LO buffer in the path and 50 ohm RF sources it read -4.4 deg, and the model then missed the channel's quadrature at code 4 by 0.52, 0.79, 0.55 and 2.26 deg at tt, ss_hot, ss_cold and ff_cold. The offset needs both the buffer and the LNA and moves with the corner. The mechanism was not isolated then. Fix: the model's LO path run holds the buffer, both hybrids, the cores and the LNA, which puts the model within 0.3 deg of the channel at code 4 at all four corners.
+- **The cores' own offset taken apart.** On commit 55396c0 at code 4 the cores add -5.11 deg (ss_hot) to +1.66 deg (ff_cold) to the LO quadrature at the quads. `records/offset/run.sh` replays each corner's pin waveforms from an LO path run on ideal sources at the pins, and the replay reads the LO path's offset within 0.06 deg at all eight corners and crossings, so the hybrid ports' impedance plays no part beyond the waveform it sets. Taking the drive apart at ss_hot gives -3.51 deg for the common mode, -0.72 for the differential harmonics, -1.48 for the Q/I level (3.5 deg/dB, and 4.4 to 5.9 at tt and cold, not the 7 to 9 deg/dB that the channel suggested), +0.35 for the LO quadrature error and +0.25 for the cores under an ideal 90 deg drive, which the schematic cores read as 0.00. The common mode is mostly the LO buffer's second harmonic (35 to 63 mV at its outputs), which both hybrids pass to the quad bases, and the near-end (loq) ports carry 21 to 30 % more of it than the far-end ports. Each core's IF phase moves by about 0.3 deg per mV of it, so the Q core moves further. The near end also carries up to 11 times the third harmonic and 3 to 4 times the fifth. The LO quadrature error term passes through the transconductor bases that the cores share, and it vanishes when each core has its own LNA. The RF source (at most 0.34 deg) and the cores' own HBT corner under the same drive (at most 0.21 deg) are minor, so the slow-HBT crossing differs from its fast-HBT partner through its drive, not its cores. The offset also moves with the trim code, from -5.65 to -4.20 deg at ss_hot and from +3.39 to +0.89 deg at ff_cold between codes 0 and 7, and the model, which holds its code-4 offset at every code, does not follow it.
+- **Buffer harmonics left in place.** A common-mode trap at 60 GHz on the buffer outputs (or a 150 GHz trap for the fifth harmonic) would take out most of the offset, but not its corner spread in the IF. With the hybrids driven by the buffer's fundamental alone (`records/offset/run.sh`, run `buffer_fundamental`) the offset stays within -1.01 to +1.86 deg, and the IF quadrature at code 4 (the LO quadrature plus that offset) would span 88.77 to 96.82 deg over the corners and crossings, against 87.47 to 91.93 deg with the harmonics. The common-mode term cancels up to about 4 deg of the slow passives' LO error, and the 3-bit range, which holds codes 1 to 6 over about 6 to 8 deg, could not hold the wider spread. Not mended. It is the next change to make together with a hybrid whose quadrature moves less with the MIM corner.
 - **Second noise analysis not found.** The front-end deck read its IF noise with `setplot noise3` and ngspice stopped with "no such plot", because a one-point noise sweep makes one plot per analysis. Fix: the second analysis is `noise2`.
 - **Unsaved source nodes.** The first LO path deck took the RF reference from the source nodes without saving them, and ngspice stopped with "no such vector". Fix: the deck saves them.
 
