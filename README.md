@@ -18,7 +18,7 @@ The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits 
 
 ## Results
 
-Every figure below comes from run F, `.ci/run` in a clean clone of commit ff76bda with an empty HOME, which took 1217 s on the 8-core machine and ended SIGNOFF PASS for `iq_mixer_core` and SIGNOFF OPEN for `nereid`, with only the pending row `mixer_lo_slope` missed. Later commits change comments, records and documents only, not the netlists or benches. The last column gives each figure's source. "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics, "schematic" a bench without the cores' extraction, and "model" the Python model.
+Every figure below comes from run F, `.ci/run` in a clean clone of commit ff76bda with an empty HOME, which took 1217 s on the 8-core machine and ended SIGNOFF PASS for `iq_mixer_core` and SIGNOFF OPEN for `nereid`, with only the pending row `mixer_lo_slope` missed. Run G, the same on commit 6624612, which changes comments, records and documents only, took 1187 s and gave the same value for every row and every figure below. The last column gives each figure's source. "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics, "schematic" a bench without the cores' extraction, and "model" the Python model.
 
 At the reset code 4 on both hybrids:
 

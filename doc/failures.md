@@ -5,7 +5,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Bias tree
 
 - **Tails in soft saturation.** The first bias tree put vbase only 0.05 to 0.15 V above vtail, so the LNA, LO buffer and mixer tails ran at 0.06 to 0.14 V of Vce and the core currents followed vbase rather than the mirror (5.3 mA instead of 6 mA in the LNA at ss_hot). Cause: the vbase diode branch was sized for one Vbe plus 0.28 V at 300 uA with a 0.84 kohm source impedance, and the input pairs' base current pulled it down a further 40 mV. Fix: 500 uA in the branch and 0.36 V above the diode, which raises vbase by 0.1 V and lowers its impedance to about 0.6 kohm. vcas was raised by the same 0.1 V so that the LNA's lower pair keeps 0.7 V of Vce. This fixed the mixer tails at tt only. It was checked at tt and never at the slow corners, and the LO buffer, whose pair runs at three times the input pairs' density from the same vbase, stayed saturated (next entry).
-- **LO buffer tails saturated on the shared bias.** `records/bias_split/run.sh`, which runs this tree's channel bench on the netlist of commit 16a5d3a, read the least tail Vce over the LO cycle at 0.058 V at ss_hot, 0.062 V at ss_cold, 0.110 V at tt and 0.180 V at ff_cold, in every case in the buffer's tails, whose base-collector junctions were forward, with the LNA's and the mixers' tails at 0.10 to 0.25 V. The buffer's tail current read 10.64 mA at ss_hot against 12 mA. Its tail node swung at 60 GHz, and through the tails' base-collector capacitance and forward current 10.6 to 13.3 mV (peak, 60 GHz) of that ripple reached the shared vtail, so both mixer tails were modulated at 2 fLO with one phase, which turns I and Q apart. Cause: the buffer pair takes its base level from vbase, which is set for the input pairs' density, and its tails shared vtail with every other tail. Fix: the buffer has a base level, a cascode level and a tail level of its own (a second beta helper on iref), vbase and vcas are 0.1 V higher, and vquad 0.08 V higher, so the mixers' transconductors keep their Vce. The channel bench now prints the least tail Vce over the LO cycle (`tail_vce_min_v`, at least 0.23 V at the corners, at ss_cold), the buffer's tail current (11.8 to 12.3 mA) and the 60 GHz ripple on vtail (under 0.1 mV), each held by a project row. Before and after, from the channel bench at code 4 (before: `records/bias_split/run.sh`, which runs the bench of commit 16a5d3a and reads its LO quadrature with this tree's post step; after: `signoff sim signoff/nereid.toml channel --corner CORNER --samples 0` on commit 37617ff, before the trim range was re-centred):
+- **LO buffer tails saturated on the shared bias.** `records/bias_split/run.sh`, which runs this tree's channel bench on the netlist of commit 16a5d3a, read the least tail Vce over the LO cycle at 0.058 V at ss_hot, 0.062 V at ss_cold, 0.110 V at tt and 0.180 V at ff_cold, in every case in the buffer's tails, whose base-collector junctions were forward, with the LNA's and the mixers' tails at 0.10 to 0.25 V. The buffer's tail current read 10.64 mA at ss_hot against 12 mA. Its tail node swung at 60 GHz, and through the tails' base-collector capacitance and forward current 10.6 to 13.3 mV (peak, 60 GHz) of that ripple reached the shared vtail, so both mixer tails were modulated at 2 fLO with one phase, which turns I and Q apart. Cause: the buffer pair takes its base level from vbase, which is set for the input pairs' density, and its tails shared vtail with every other tail. Fix: the buffer has a base level, a cascode level and a tail level of its own (a second beta helper on iref), vbase and vcas are 0.1 V higher, and vquad 0.08 V higher, so the mixers' transconductors keep their Vce. The channel bench now prints the least tail Vce over the LO cycle (`tail_vce_min_v`, at least 0.23 V at the corners, at ss_cold), the buffer's tail current (11.8 to 12.3 mA) and the 60 GHz ripple on vtail (under 0.1 mV), each held by a project row. Before and after, from the channel bench at code 4 (before: `records/bias_split/run.sh`; after: `signoff sim signoff/nereid.toml channel --corner CORNER --samples 0` on commit 37617ff, before the trim range was re-centred):
 
   | Corner | IF quadrature, shared | IF quadrature, split | LO quadrature at the quads, shared / split | Cores' offset, shared / split |
   |---|---|---|---|---|
@@ -15,7 +15,7 @@ Each entry is a failure met while building the channel, with its cause and the f
   | ff_cold | 89.69 deg | 92.07 deg | 90.78 / 90.76 deg | -1.09 / +1.32 deg |
 
   The slow process now moves by 0.55 deg between cold and hot, where it moved by 1.83 deg on the shared bias, which the trim chosen at 27 C could not follow. The hybrids' quadrature at the quads did not move, so the whole change is in the cores' offset.
-- **The beta helper loop rang.** The helper XQhelp is an emitter follower inside a loop with the reference XQref, and it drives every tail base in the channel. After a 5 % step of the reference (`bias_step`), iref overshot by 145 to 171 % and vtail by 50 to 70 %, ringing at 1.5 to 2.7 GHz with a damping ratio of about 0.11 to 0.19. Cause: the loop's unity gain (about 2.6 GHz with only the devices' capacitance at iref) sat above the pole of the helper's emitter, 1/gm against the tail bases and the decoupling. Fix: 300 fF from iref to ground, which makes iref the dominant pole, so the overshoot is under 1 % and every loop node settles within 2.4 ns except vquad (31 ns, without overshoot). The project rows `bias_loop_overshoot` (25 %) and `bias_settling` (40 ns) hold it.
+- **The beta helper loop rang.** The helper XQhelp is an emitter follower inside a loop with the reference XQref, and it drives every tail base in the channel. After a 5 % step of the reference (`bias_step`), iref overshot by 145 to 171 % and vtail by 50 to 70 %, ringing at 1.5 to 2.7 GHz with a damping ratio of about 0.11 to 0.19. Cause: the loop's unity gain (about 2.6 GHz by hand, with only the devices' capacitance at iref) sat above the pole of the helper's emitter, its 1/gm against the tail bases and the decoupling. Fix: 300 fF from iref to ground, which makes iref the dominant pole, so the overshoot is under 1 % at the corners and under 2.4 % at the crossings, and every loop node settles within 3.3 ns except vquad (31 ns, without overshoot). The project rows `bias_loop_overshoot` (25 %) and `bias_settling` (40 ns) hold it.
 
 ## LNA
 
