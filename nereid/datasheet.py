@@ -616,7 +616,6 @@ def shown_folder(signoff_dir):
     raise DatasheetError(f"{signoff_dir} is not inside a checkout of the project")
 
 
-
 def build(signoff_dir, root=ROOT, out_dir=None):
     """Write the datasheet and its plots; return the datasheet's path."""
     import matplotlib

@@ -18,12 +18,12 @@ XRhelplo vtail_lo gnd gnd rppd w=1e-6 l=38e-6 b=0 $ 10 kohm, as XRhelp
 * input pairs' Vbe, and the LNA and mixer tails keep 0.23 V at ss_cold.
 XRbup vcc vbase gnd rppd w=1e-6 l=9.75e-6 b=0  $ 2.6 kohm, 460 uA at tt
 XQbd vbase vbase ebd gnd npn13G2 Nx=1          $ diode, Vbe of the input pairs' density
-XRbd ebd gnd gnd rppd w=2e-6 l=7.8e-6 b=0      $ 1.05 kohm, 0.44 V above the diode
+XRbd ebd gnd gnd rppd w=2e-6 l=7.8e-6 b=0      $ 1.05 kohm, 0.47 V above the diode at tt
 
 * CASCODE BASE LEVEL
 * Two diodes in series: vcas can sink the reversed base current of a cascode
 * at ff_cold, since the excess simply flows in the stack.
-XRcup vcc vcas gnd rppd w=2e-6 l=11.4e-6 b=0   $ 1.5 kohm, 260 uA down the stack
+XRcup vcc vcas gnd rppd w=2e-6 l=11.4e-6 b=0   $ 1.5 kohm, 250 uA down the stack at tt
 XQcd1 vcas vcas ncd gnd npn13G2 Nx=1           $ upper diode
 XQcd2 ncd ncd ecd gnd npn13G2 Nx=1             $ lower diode
 XRcd ecd gnd gnd rppd w=2e-6 l=14.5e-6 b=0     $ 1.9 kohm, follows vbase up so the LNA's lower pair keeps 0.7 V
@@ -34,13 +34,13 @@ XRcd ecd gnd gnd rppd w=2e-6 l=14.5e-6 b=0     $ 1.9 kohm, follows vbase up so t
 * its tails to keep 0.24 V of Vce at the lowest point of the LO cycle.
 XRblup vcc vbase_lo gnd rppd w=1e-6 l=11.67e-6 b=0 $ 3.1 kohm, 320 uA at tt
 XQbdlo vbase_lo vbase_lo ebdlo gnd npn13G2 Nx=1 $ diode
-XRbdlo ebdlo gnd gnd rppd w=1e-6 l=8.6e-6 b=0  $ 2.3 kohm, 0.7 V above the diode
+XRbdlo ebdlo gnd gnd rppd w=1e-6 l=8.6e-6 b=0  $ 2.3 kohm, 0.69 V above the diode at tt
 
 * BUFFER CASCODE LEVEL
-XRclup vcc vcas_lo gnd rppd w=2e-6 l=6e-6 b=0  $ 0.81 kohm, 300 uA down the stack
+XRclup vcc vcas_lo gnd rppd w=2e-6 l=6e-6 b=0  $ 0.81 kohm, 290 uA down the stack at tt
 XQcdlo1 vcas_lo vcas_lo ncdlo gnd npn13G2 Nx=1 $ upper diode, sinks the cascodes' reversed base current
 XQcdlo2 ncdlo ncdlo ecdlo gnd npn13G2 Nx=1     $ lower diode
-XRcdlo ecdlo gnd gnd rppd w=2e-6 l=16e-6 b=0   $ 2.1 kohm, holds the pair's base-collector under 0.6 V forward at the LO peak
+XRcdlo ecdlo gnd gnd rppd w=2e-6 l=16e-6 b=0   $ 2.1 kohm, lifts the pair's collectors as far as vbase_lo lifts its bases
 
 * QUAD BASE LEVEL
 * vquad hangs a fixed drop below vcc, so the quad emitters follow the IF
