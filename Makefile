@@ -10,7 +10,7 @@ Z0 ?= 50
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all check test signoff hybrid typ trim cputime crossings lock datasheet clean layout
+.PHONY: all check test signoff hybrid typ trim cputime crossings room lock datasheet clean layout
 
 all: check
 
@@ -91,6 +91,13 @@ layout:
 # Crossings of the specification's ranges, outside CI; logs in build/crossings
 crossings: $(SETUP) layout
 	crossings/run.sh $(JOBS)
+
+# Room for a calibration: codes (0, 0) and (7, 7) at every corner's and
+# crossing's own supply and temperature, outside CI; logs in build/crossings
+ROOM_CASES ?= tt ss_hot ss_cold ff_cold ss_cold_high ff_hot_low hbt_wcs_passive_bcs hbt_bcs_passive_wcs 9:ss_hot 17:ff_cold
+
+room: $(SETUP) layout
+	BENCHES=calibration_room CASES="$(ROOM_CASES)" crossings/run.sh $(JOBS)
 
 # SIGNOFF_DIR names another sign-off folder, build/signoff by default
 datasheet: $(SETUP)

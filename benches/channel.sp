@@ -56,7 +56,8 @@ Cifqn ifqn 0 0.5p
 set num_threads=1
 save ifip ifin ifqp ifqn vcc vddd vvcc#branch vvddd#branch
 save xrx.xlna.c1p xrx.xlna.e1p xrx.xlna.c1n xrx.xlna.e1n
-save xrx.xlobuf.casp xrx.xlobuf.casn xrx.xlobuf.tail
+save xrx.xlobuf.casp xrx.xlobuf.casn xrx.xlobuf.tail xrx.xlobuf.basep xrx.xlobuf.basen
+save xrx.lobp xrx.lobn
 save xrx.xmix.xcore.emip xrx.xmix.xcore.emin xrx.xmix.xcore.emqp xrx.xmix.xcore.emqn
 save xrx.xmix.taili xrx.xmix.tailq xrx.loip xrx.loin xrx.loqp xrx.loqn
 save xrx.xlna.tail xrx.xlna.et1 xrx.xlna.et2 xrx.xmix.emti xrx.xmix.emtq xrx.vtail
@@ -113,6 +114,40 @@ foreach device vce_lna_n vce_buf_p vce_buf_n vce_gm_ip vce_gm_in vce_gm_qp vce_g
 end
 echo "vce_peak_v = $&vce_peak"
 
+* FORWARD BASE-COLLECTOR VOLTAGE
+* LO buffer pair and every quad, at the LO peak.
+let vbc_buf_p_t = v(xrx.xlobuf.basep) - v(xrx.xlobuf.casn)
+meas tran vbc_buf_p max vbc_buf_p_t from=1n to=$record_stop
+let vbc_buf_n_t = v(xrx.xlobuf.basen) - v(xrx.xlobuf.casp)
+meas tran vbc_buf_n max vbc_buf_n_t from=1n to=$record_stop
+let vbc_quad_3_t = v(xrx.loip) - v(ifip)
+meas tran vbc_quad_3 max vbc_quad_3_t from=1n to=$record_stop
+let vbc_quad_4_t = v(xrx.loin) - v(ifin)
+meas tran vbc_quad_4 max vbc_quad_4_t from=1n to=$record_stop
+let vbc_quad_5_t = v(xrx.loip) - v(ifin)
+meas tran vbc_quad_5 max vbc_quad_5_t from=1n to=$record_stop
+let vbc_quad_6_t = v(xrx.loin) - v(ifip)
+meas tran vbc_quad_6 max vbc_quad_6_t from=1n to=$record_stop
+let vbc_quad_9_t = v(xrx.loqp) - v(ifqp)
+meas tran vbc_quad_9 max vbc_quad_9_t from=1n to=$record_stop
+let vbc_quad_10_t = v(xrx.loqn) - v(ifqn)
+meas tran vbc_quad_10 max vbc_quad_10_t from=1n to=$record_stop
+let vbc_quad_11_t = v(xrx.loqp) - v(ifqn)
+meas tran vbc_quad_11 max vbc_quad_11_t from=1n to=$record_stop
+let vbc_quad_12_t = v(xrx.loqn) - v(ifqp)
+meas tran vbc_quad_12 max vbc_quad_12_t from=1n to=$record_stop
+let vbc_buf = max(vbc_buf_p, vbc_buf_n)
+let vbc_quad = vbc_quad_3
+foreach device vbc_quad_4 vbc_quad_5 vbc_quad_6 vbc_quad_9 vbc_quad_10 vbc_quad_11 vbc_quad_12
+  if $device > vbc_quad
+    let vbc_quad = $device
+  end
+end
+let vbc_max = max(vbc_buf, vbc_quad)
+echo "vbc_buffer_v = $&vbc_buf"
+echo "vbc_quad_v = $&vbc_quad"
+echo "vbc_forward_v = $&vbc_max"
+
 * LEAST TAIL VCE
 * Every current source of the LNA, the LO buffer and both mixers, at the
 * lowest point of the LO cycle.
@@ -157,6 +192,14 @@ wrdata channel_bias.txt v(xrx.vtail)
 let lo_i = v(xrx.loip) - v(xrx.loin)
 let lo_q = v(xrx.loqp) - v(xrx.loqn)
 wrdata channel_lo.txt lo_i lo_q
+
+* LO COMMON MODE
+* The post step takes the 60 GHz common mode at the buffer outputs and at
+* each core's quad bases.
+let cm_buf = (v(xrx.lobp) + v(xrx.lobn))/2
+let cm_i = (v(xrx.loip) + v(xrx.loin))/2
+let cm_q = (v(xrx.loqp) + v(xrx.loqn))/2
+wrdata channel_cm.txt cm_buf cm_i cm_q
 
 * supply power averaged over the record, so a dead operating point shows
 let supply = -1e3*(v(vcc)*vvcc#branch + v(vddd)*vvddd#branch)

@@ -2,8 +2,7 @@ mixer_lo: I/Q mixer gain against LO drive
 
 .include $ROOT/spice/iq_mixer.sp
 
-.param lo=0.32
-.param lo_emf={lo*1.17}   $ the pin load takes about 15% of the EMF
+.param lo_emf=0.41        $ set for each level in the control block
 .param rf=10m            $ about the LNA output for -40 dBm in
 
 * SUPPLY AND BIAS
@@ -28,7 +27,9 @@ RRFN rfsn rfn 50
 * LO SOURCES
 * Each pin is driven like a hybrid output port, 50 ohm behind a 0.5 pF MIM
 * with its bottom plate on the pin. The Q phases start three quarters of a
-* cycle late, so they lead by 90 deg and every source starts at zero.
+* cycle late, so they lead by 90 deg and every source starts at zero. The
+* pins keep 75 to 82 % of the EMF, depending on the corner and the level, so
+* the control block sets the EMF from a measured ratio.
 VLIP lsip 0 sin(0 {lo_emf/2} 30G)
 VLIN lsin 0 sin(0 {-lo_emf/2} 30G)
 VLQP lsqp 0 sin(0 {lo_emf/2} 30G 25p)
@@ -50,9 +51,42 @@ XCBQN loqn 0 cparasitic c=4.8f
 set num_threads=1
 save ifip ifin ifqp ifqn loip loin loqp loqn xmix.basep xmix.basen xmix.taili xmix.tailq xmix.xcore.emip xmix.xcore.emin xmix.xcore.emqp xmix.xcore.emqn
 set vce_all = 0
+set pin_ratio = 0.78
 
+* Each level names the 30 GHz amplitude at the quad pins. A 0.6 ns run at
+* the last ratio measures the pins' share of the EMF at this level, and the
+* record is taken at the EMF that this share gives. The pins settle within
+* 0.1 ns, and their share moves by about 1 % between 0.2 and 0.28 V, so the
+* record lands within 0.2 % of the named level.
 foreach level 0.2 0.28 0.32 0.4
-  alterparam lo=$level
+
+  * CALIBRATION
+  let emf = $level/$pin_ratio
+  set emf_text = "$&emf"
+  alterparam lo_emf = $emf_text
+  reset
+  tran 1p 0.6n 0 1p
+  let vlo_i = v(loip) - v(loin)
+  let vlo_q = v(loqp) - v(loqn)
+  let cos_i = vlo_i*cos(2*pi*30e9*time)
+  let sin_i = vlo_i*sin(2*pi*30e9*time)
+  let cos_q = vlo_q*cos(2*pi*30e9*time)
+  let sin_q = vlo_q*sin(2*pi*30e9*time)
+  * Redirected, since every value the log shows under a name is a figure.
+  meas tran cal_cos_i integ cos_i from=0.2n to=0.6n > /dev/null
+  meas tran cal_sin_i integ sin_i from=0.2n to=0.6n > /dev/null
+  meas tran cal_cos_q integ cos_q from=0.2n to=0.6n > /dev/null
+  meas tran cal_sin_q integ sin_q from=0.2n to=0.6n > /dev/null
+  let pin = (sqrt(cal_cos_i^2 + cal_sin_i^2) + sqrt(cal_cos_q^2 + cal_sin_q^2))/0.4n
+  let ratio = pin/$emf_text
+  set pin_ratio = "$&ratio"
+  destroy all
+
+  * RECORD RUN
+  let emf = $level/$pin_ratio
+  set emf_text = "$&emf"
+  echo "level $level V at the pins: EMF $emf_text V"
+  alterparam lo_emf = $emf_text
   reset
   tran 1p 23n 3n 1p
 
@@ -64,13 +98,14 @@ foreach level 0.2 0.28 0.32 0.4
   set vce_all = "$&vce_run"
 
   * RECORD
-  * The post script takes the 30 GHz amplitude at the quad bases, so the
-  * slope is against the measured LO level and not the nominal one.
+  * The post step measures both pin pairs again over the record and refuses
+  * a level that missed its name.
   let vif_i = v(ifip) - v(ifin)
   let vif_q = v(ifqp) - v(ifqn)
-  let vlo = v(loip) - v(loin)
+  let vlo_i = v(loip) - v(loin)
+  let vlo_q = v(loqp) - v(loqn)
   let vrf = v(xmix.basep) - v(xmix.basen)
-  wrdata mixer_lo_$level vif_i vif_q vlo vrf
+  wrdata mixer_lo_$level vif_i vif_q vlo_i vlo_q vrf
   destroy all
 end
 

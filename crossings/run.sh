@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Usage: [BENCHES="..."] [CASES="..."] crossings/run.sh [JOBS]. Logs go to
 # build/crossings/CASE.log. CASES picks some of the six cases (default all), so
-# that each case can run in a process of its own.
+# that each case can run in a process of its own, and may also name the
+# sign-off corners.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 jobs=${1:-2}
@@ -33,7 +34,7 @@ for case in $cases; do
   copy="$out/coil_q$q"
   rm -rf "$copy"
   mkdir -p "$copy"
-  cp -r signoff spice benches nereid rtl tb "$copy"/
+  cp -r signoff crossings spice benches nereid rtl tb "$copy"/
   mkdir -p "$copy/build/gds"
   cp build/gds/iq_mixer_core.gds "$copy/build/gds/"
   for file in "$copy"/spice/*.sp; do
@@ -41,7 +42,7 @@ for case in $cases; do
     mv "$file.new" "$file"
   done
   echo "== coil Q $q at $corner"
-  (cd "$copy" && signoff sim signoff/nereid.toml $benches --corner "$corner" --samples 0 -j "$jobs" --out run) \
+  (cd "$copy" && signoff sim crossings/nereid_crossings.toml $benches --corner "$corner" --samples 0 -j "$jobs" --out run) \
     2>&1 | tee "$out/coil_q$q.log" || status=1
 done
 exit $status

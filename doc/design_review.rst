@@ -6,7 +6,7 @@ specification, the plan and its locked rows. They worked concrete cases through 
 hand arithmetic and reported only faults they could show. A second reading of the plan
 and the specification added three cases (R1 to R3 below), and the simulations of the
 channel and of the drawn mixer cores two more (R4 and R5), the model and the trim register two more (R6 and R7), the crossing runs two more (R8 and R9), and the bias tree's step bench one more (R10). Rows 11, 12 and 14 come from a
-review of the built channel, and R11 from a trim of the slow corner with its mismatch samples. The table keeps each case
+review of the built channel, R11 from a trim of the slow corner with its mismatch samples, and rows 21 and 23 to 28 from a review of the split bias (finding 22 belongs to the model). The table keeps each case
 with its severity, what was done about it, and the test or run that covers it now.
 
 .. list-table::
@@ -212,3 +212,69 @@ with its severity, what was done about it, and the test or run that covers it no
        follow.
      - ``make trim CORNER=ss SAMPLES=10`` and ``CORNER=ff``, recorded in the crossing
        runs' notes
+   * - 21
+     - ``mixer_lo`` set its EMF for a 15 % pin load, but the Nx=3 quads with their
+       extracted capacitance take 21 to 24 %, so the slope that failed its row
+       (0.2675 dB/dB at ss_hot) was taken over 0.178 to 0.251 V at the pins, not 0.2 to
+       0.28 V.
+     - serious
+     - Each level is set at the pins: a 0.6 ns run measures the pins' share of the EMF
+       and the record runs at the EMF that it gives. The post step refuses a level whose
+       I or Q pins miss its name by more than 2 %.
+     - ``mixer_lo`` at every corner (row ``mixer_lo_slope``, figure
+       ``lo_pin_error_pct``), ``tests/test_mixer.py``
+   * - 23
+     - The LO buffer's second harmonic reaches the quad bases as common mode and sets
+       most of the cores' offset. It cancels the hybrids' passive-corner error only
+       where HBTs and passives move together (87.41 deg at code 4 with slow HBTs and
+       fast passives at 125 C, where the LO at the quads reads 89.37 deg).
+     - serious
+     - Series traps at 60, 90 and 150 GHz on each buffer output. With the second
+       harmonic alone trapped, the buffer's third and fifth harmonics became the
+       largest terms at ff_cold, so all three are trapped. The channel prints the
+       60 GHz common mode at the buffer and both cores' quad bases.
+     - ``channel`` at every corner (row ``core_offset``, figures ``cm_buffer_mv``,
+       ``cm_quad_i_mv``, ``cm_quad_q_mv``); ``records/traps/run.sh``;
+       ``records/offset/run.sh``
+   * - 24
+     - The trim range leaves no room for a calibration at the hot split crossing: code
+       7 reaches only about 90.0 to 90.4 deg there.
+     - serious
+     - The passive-corner spread of the LO quadrature is reduced at its source (a
+       high isolation termination, see 26 below) and code 4 is centred at tt.
+     - ``make room`` (bench ``calibration_room``, 1.5 deg at each end), recorded in
+       the crossing runs' notes
+   * - 25
+     - The LO buffer pair runs in quasi-saturation at the LO peak (base-collector
+       junction 0.58 V forward at ss_cold), where a slow, cold npn13G2 loses up to half
+       its fT.
+     - serious
+     - vbase_lo and vcas_lo moved apart, so the pair's junction stays under 0.35 V
+       forward at the LO peak with every tail above 0.2 V.
+     - ``channel`` at every corner (row ``junction_forward``, 0.4 V, figures
+       ``vbc_buffer_v`` and ``vbc_quad_v``); the crossing runs
+   * - 26
+     - The buffer current follows temperature and the passive corner (10.97 and
+       12.62 mA at the split crossings), because the tails run at three times the
+       reference's density and their degeneration carries a head resistance of the
+       opposite temperature coefficient.
+     - minor
+     - Every tail degeneration and the reference's are built from one rppd unit, and
+       the buffer's density step is carried by the emitter ratio of its own beta
+       helper.
+     - ``channel`` at every corner (row ``buffer_current``) and at the crossings
+   * - 27
+     - Comments and notes disagree with the runs: the LNA's gain to the mixer bases,
+       the LO benches' pin load, the buffer tails called the mixer tails' cell, a
+       second-harmonic figure that no kept output gives.
+     - minor
+     - Each mended. The channel bench now prints the common mode that the notes name.
+     - ``lna_sp`` (gain), ``mixer_lo`` (pin levels), ``channel`` (``cm_buffer_mv``)
+   * - 28
+     - ``bias_step`` judged the slowest of four nodes, and vquad, outside the loop,
+       settles through a passive RC in 21 to 31 ns, so a loop node that rang for 15 ns
+       would still pass 40 ns.
+     - minor
+     - The loop nodes' settling has a figure and a row of its own.
+     - ``bias_step`` at every corner (rows ``bias_loop_settling``, 5 ns, and
+       ``bias_settling`` on vquad, 40 ns), ``tests/test_bias.py``

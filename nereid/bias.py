@@ -6,7 +6,10 @@ from nereid import phase
 
 STEP_START = 2e-9
 RECORD_STOP = 100e-9
-LOOP_NODES = ("iref", "vtail", "vtail_lo", "vquad")
+LOOP_NODES = ("iref", "vtail", "vtail_lo")
+# vquad sits outside the loop and settles through a passive RC, so it is
+# reported apart and its slow tail cannot hide a loop node that rings.
+STEP_NODES = LOOP_NODES + ("vquad",)
 RECORD_NODES = ("vbase", "vcas", "vbase_lo", "vcas_lo")
 
 BAND = 0.02                 # settling band, share of the change
@@ -64,7 +67,7 @@ def settling(time, values, start=STEP_START, stop=RECORD_STOP):
 
 def figures(time, nodes):
     result = {}
-    for name in LOOP_NODES:
+    for name in STEP_NODES:
         try:
             node = settling(time, nodes[name])
         except phase.RecordError as error:
@@ -72,13 +75,13 @@ def figures(time, nodes):
         result[f"{name}_change_mv"] = 1e3 * (node["final"] - node["before"])
         result[f"{name}_overshoot_pct"] = node["overshoot_pct"]
         result[f"{name}_settle_ns"] = 1e9 * node["settle_s"]
-    result["overshoot_pct"] = max(result[f"{name}_overshoot_pct"] for name in LOOP_NODES)
-    result["settle_ns"] = max(result[f"{name}_settle_ns"] for name in LOOP_NODES)
+    result["overshoot_pct"] = max(result[f"{name}_overshoot_pct"] for name in STEP_NODES)
+    result["loop_settle_ns"] = max(result[f"{name}_settle_ns"] for name in LOOP_NODES)
     return result
 
 
 def measure(path):
-    names = LOOP_NODES + RECORD_NODES
+    names = STEP_NODES + RECORD_NODES
     time, columns = phase.read_columns(path, len(names))
     return figures(time, dict(zip(names, columns)))
 

@@ -49,6 +49,15 @@ def ripple_figures(time, bias):
     return {"tail_bias_ripple_mv": 1e3 * amplitude}
 
 
+def common_mode_figures(time, buffer, quad_i, quad_q):
+    """Peak 60 GHz common mode at the buffer outputs and at each core's quad bases, in mV."""
+    result = {}
+    for name, values in (("buffer", buffer), ("quad_i", quad_i), ("quad_q", quad_q)):
+        amplitude, _ = phase.tone(time, values, RIPPLE_FREQ, RECORD_START, RECORD_STOP)
+        result[f"cm_{name}_mv"] = 1e3 * amplitude
+    return result
+
+
 def measure(path, if_freq=IF_FREQ, stop=RECORD_STOP):
     time, (if_i, if_q) = phase.read_columns(path, 2)
     return figures(time, if_i, if_q, if_freq, stop)
@@ -64,10 +73,16 @@ def measure_ripple(path):
     return ripple_figures(time, bias)
 
 
+def measure_common_mode(path):
+    time, columns = phase.read_columns(path, 3)
+    return common_mode_figures(time, *columns)
+
+
 def post_figures(folder):
     result = {**measure(folder / "channel_if.txt"), **measure_lo(folder / "channel_lo.txt")}
     result["core_offset_deg"] = phase.wrap(result["quadrature_deg"] - result["lo_quadrature_deg"])
     result.update(measure_ripple(folder / "channel_bias.txt"))
+    result.update(measure_common_mode(folder / "channel_cm.txt"))
     return result
 
 

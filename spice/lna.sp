@@ -36,16 +36,30 @@ Llp vcc llp 253p                               $ resonates the output and mixer 
 Rlp llp outp 3.97                              $ Q = 12 at 30 GHz
 Lln vcc lln 253p                               $ matches Llp
 Rln lln outn 3.97                              $ matches Rlp
-XRlp vcc outp gnd rppd w=2.16u l=0.5u b=0      $ 92 ohm, 13 dB to the mixer bases at tt
+XRlp vcc outp gnd rppd w=2.16u l=0.5u b=0      $ 92 ohm, about 11 dB to the mixer bases at tt (lna_sp)
 XRln vcc outn gnd rppd w=2.16u l=0.5u b=0      $ matches XRlp
 
 * TAIL
-* Each device runs 3 mA at three times the reference density, so its Vbe
-* is about 28 mV above the reference and the 0.2 V becomes 0.16 V here.
-XQt1 tail vtail et1 gnd npn13G2 Nx=10          $ 3 mA, least quasi-saturation near 0.1 V of Vce
-XRt1 et1 gnd gnd rppd w=3.8u l=0.5u b=0        $ 53 ohm, 0.16 V at 3 mA
-XQt2 tail vtail et2 gnd npn13G2 Nx=10          $ matches XQt1
-XRt2 et2 gnd gnd rppd w=3.8u l=0.5u b=0        $ matches XRt1
+* Three Nx=10 devices a side run at the reference's 0.1 mA per emitter, and six
+* rppd units in parallel a side give 1/30 of the reference's degeneration.
+XQt1 tail vtail et1 gnd npn13G2 Nx=10          $ 1 mA
+XQt2 tail vtail et1 gnd npn13G2 Nx=10          $ same as XQt1
+XQt3 tail vtail et1 gnd npn13G2 Nx=10          $ same as XQt1
+XRt1_1 et1 gnd gnd rppd w=3u l=3u b=0          $ 47 ohm as six units, 0.14 V at 3 mA
+XRt1_2 et1 gnd gnd rppd w=3u l=3u b=0
+XRt1_3 et1 gnd gnd rppd w=3u l=3u b=0
+XRt1_4 et1 gnd gnd rppd w=3u l=3u b=0
+XRt1_5 et1 gnd gnd rppd w=3u l=3u b=0
+XRt1_6 et1 gnd gnd rppd w=3u l=3u b=0
+XQt4 tail vtail et2 gnd npn13G2 Nx=10          $ same as XQt1
+XQt5 tail vtail et2 gnd npn13G2 Nx=10          $ same as XQt1
+XQt6 tail vtail et2 gnd npn13G2 Nx=10          $ same as XQt1
+XRt2_1 et2 gnd gnd rppd w=3u l=3u b=0          $ same as XRt1_1
+XRt2_2 et2 gnd gnd rppd w=3u l=3u b=0
+XRt2_3 et2 gnd gnd rppd w=3u l=3u b=0
+XRt2_4 et2 gnd gnd rppd w=3u l=3u b=0
+XRt2_5 et2 gnd gnd rppd w=3u l=3u b=0
+XRt2_6 et2 gnd gnd rppd w=3u l=3u b=0
 
 * WIRE LOADS
 XWbp basep gnd cparasitic c=3f                 $ coil to base

@@ -9,9 +9,15 @@ XCI b5 loi cap_cmim w=18.2u l=18.2u                              $ same as XCQ, 
 XCIP loi gnd cparasitic c=4.8f                                   $ same as XCQP
 
 * TERMINATIONS
-XRISO a5 gnd gnd rppd w=8u l=1.27u b=0                           $ 50 ohm, 8 um wide for the port current, holds line 1 at 0 V
-XRQ b0 gnd gnd rppd w=8u l=1.27u b=0                             $ same as XRISO, holds line 2 at 0 V
-XRI b5 gnd gnd rppd w=8u l=1.27u b=0                             $ same as XRISO
+* The coils' loss gives each mode a complex line impedance, so the quadrature
+* at 30 GHz moves with the electrical length, which the MIM corner sets
+* (+/-3.5 deg at code 4). The isolated port is therefore terminated high.
+* The through wave it reflects falls as the line grows longer and opposes
+* that slope, which cuts the passive-corner spread to about +/-1 deg.
+XRISO a5 gnd gnd rppd w=8u l=3.49u b=0                           $ 122 ohm, mismatched on purpose, holds line 1 at 0 V
+XRQ b0 gnd gnd rppd w=8u l=1.27u b=0                             $ 50 ohm, 8 um wide for the port current, holds line 2 at 0 V
+XCQB b0 gnd cap_cmim w=4.72u l=4.72u                             $ 34 fF, brings the quadrature back down after XRISO
+XRI b5 gnd gnd rppd w=8u l=1.27u b=0                             $ same as XRQ
 
 * COUPLED COILS
 * Each cell is 16.5 deg of line at Ze 165.9 ohm and Zo 95.3 ohm, so L = 199.5 pH
@@ -83,10 +89,10 @@ XRTB12 t2n sb12 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA1
 * the code moves the quadrature to first order. The inner cells carry no Ce:
 * their switch nodes fill the even-mode allowance, and 2.1 fF more on each
 * pulls the split 0.3 dB down.
-XCSA2 a2 b2 cap_cmim w=5.888u l=5.888u                             $ half of 105.9 fF fixed Cs
-XCSAP2 b2 gnd cparasitic c=1.14f                                 $ bottom plate on line 2
-XCSB2 b2 a2 cap_cmim w=5.888u l=5.888u                             $ same as XCSA2, facing the other way
-XCSBP2 a2 gnd cparasitic c=1.14f                                 $ bottom plate on line 1
+XCSA2 a2 b2 cap_cmim w=6.095u l=6.095u                             $ half of 113.4 fF fixed Cs
+XCSAP2 b2 gnd cparasitic c=1.22f                                 $ bottom plate on line 2
+XCSB2 b2 a2 cap_cmim w=6.095u l=6.095u                             $ same as XCSA2, facing the other way
+XCSBP2 a2 gnd cparasitic c=1.22f                                 $ bottom plate on line 1
 XCTA20 a2 sa20 cap_cmim w=2.62u l=2.62u                          $ LSB, 10.7 fF
 XCTAP20 sa20 gnd cparasitic c=0.50f                              $ bottom plate on the switch node
 XCTB20 b2 sb20 cap_cmim w=2.62u l=2.62u                          $ same as XCTA20, so both lines see the same load
@@ -113,13 +119,13 @@ XRTA22 t2p sa22 gnd rppd w=0.5u l=20u b=0                        $ 10 kohm, off 
 XRTB22 t2p sb22 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA22
 
 * CELL 3
-* Cell 3 carries 10.8 fF less fixed Cs than cell 2. That moves the whole code
-* curve down by about 1.5 codes, so that the trim's choice lies within codes 1
-* to 6 at every corner and crossing, and it loads the end cells' split least.
-XCSA3 a3 b3 cap_cmim w=5.577u l=5.577u                             $ half of 95.1 fF fixed Cs
-XCSAP3 b3 gnd cparasitic c=1.02f                                 $ bottom plate on line 2
-XCSB3 b3 a3 cap_cmim w=5.577u l=5.577u                             $ same as XCSA3, facing the other way
-XCSBP3 a3 gnd cparasitic c=1.02f                                 $ bottom plate on line 1
+* Cell 3 carries 25.8 fF less fixed Cs than cell 2. That moves the whole code
+* curve down by about 0.3 deg per fF of difference and centres code 4 at tt.
+* Moving the inner cells loads the end cells' split least.
+XCSA3 a3 b3 cap_cmim w=5.351u l=5.351u                             $ half of 87.6 fF fixed Cs
+XCSAP3 b3 gnd cparasitic c=0.94f                                 $ bottom plate on line 2
+XCSB3 b3 a3 cap_cmim w=5.351u l=5.351u                             $ same as XCSA3, facing the other way
+XCSBP3 a3 gnd cparasitic c=0.94f                                 $ bottom plate on line 1
 XCTA30 a3 sa30 cap_cmim w=2.62u l=2.62u                          $ same as XCTA20
 XCTAP30 sa30 gnd cparasitic c=0.50f                              $ same as XCTAP20
 XCTB30 b3 sb30 cap_cmim w=2.62u l=2.62u                          $ same as XCTB20
@@ -146,16 +152,16 @@ XRTA32 t2n sa32 gnd rppd w=0.5u l=20u b=0                        $ same as XRTA2
 XRTB32 t2n sb32 gnd rppd w=0.5u l=20u b=0                        $ same as XRTB22
 
 * CELL 4
-* Cell 4 carries 19 fF more fixed Cs than cell 1. At tt it hardly moves the
-* quadrature, but it narrows the corner spread by 1.5 deg and lifts the split
-* 0.35 to 0.46 dB, most at ff_cold, where the cores turn the I/Q level
-* difference into IF phase (3.5 to 5.9 deg/dB).
+* Cell 4 carries 29 fF more fixed Cs than cell 1. At tt it hardly moves the
+* quadrature, but it narrows the corner spread (about 0.4 deg per 10 fF) and
+* lifts the split (0.17 dB per 10 fF), which the high isolation termination
+* pulls down.
 XCEA4 a4 gnd cap_cmim w=1.36u l=1.36u                            $ 3.0 fF, sets the match and split at the isolated end
 XCEB4 b4 gnd cap_cmim w=1.36u l=1.36u                            $ same as XCEA4
-XCSA4 a4 b4 cap_cmim w=6.35u l=6.35u                             $ half of 123.0 fF fixed Cs
-XCSAP4 b4 gnd cparasitic c=1.22f                                 $ bottom plate on line 2
-XCSB4 b4 a4 cap_cmim w=6.35u l=6.35u                             $ same as XCSA4, facing the other way
-XCSBP4 a4 gnd cparasitic c=1.22f                                 $ bottom plate on line 1
+XCSA4 a4 b4 cap_cmim w=6.605u l=6.605u                           $ half of 133.0 fF fixed Cs
+XCSAP4 b4 gnd cparasitic c=1.44f                                 $ bottom plate on line 2
+XCSB4 b4 a4 cap_cmim w=6.605u l=6.605u                             $ same as XCSA4, facing the other way
+XCSBP4 a4 gnd cparasitic c=1.44f                                 $ bottom plate on line 1
 XCTA40 a4 sa40 cap_cmim w=1.91u l=1.91u                          $ same as XCTA10
 XCTAP40 sa40 gnd cparasitic c=0.37f                              $ same as XCTAP10
 XCTB40 b4 sb40 cap_cmim w=1.91u l=1.91u                          $ same as XCTB10

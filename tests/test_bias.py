@@ -35,7 +35,7 @@ def dense_settle_ns(damping, natural_hz):
 
 def write_record(path, nodes):
     columns = []
-    for name in bias.LOOP_NODES + bias.RECORD_NODES:
+    for name in bias.STEP_NODES + bias.RECORD_NODES:
         columns += [TIME, nodes.get(name, np.full_like(TIME, 1.3))]
     np.savetxt(path, np.column_stack(columns))
 
@@ -83,28 +83,57 @@ def test_dead_and_creeping_nodes_fail():
 # WORST OF THE LOOP
 
 @pytest.mark.parametrize("ringing, slow", [("vtail", "vquad"), ("vquad", "vtail")])
-def test_worst_node_is_picked(ringing, slow):
-    nodes = {name: second_order(1.0, 0.01, 0.7, 1e9) for name in bias.LOOP_NODES}
+def test_worst_overshoot_is_picked(ringing, slow):
+    nodes = {name: second_order(1.0, 0.01, 0.7, 1e9) for name in bias.STEP_NODES}
     nodes[ringing] = second_order(1.0, 0.01, 0.3, 2e9)
     nodes[slow] = second_order(1.9, -0.03, 0.9, 0.1e9)
     result = bias.figures(TIME, nodes)
     assert result["overshoot_pct"] == result[f"{ringing}_overshoot_pct"]
     assert result["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.3 / math.sqrt(0.91)), abs=0.1)
-    assert result["settle_ns"] == result[f"{slow}_settle_ns"]
-    assert result["settle_ns"] == pytest.approx(dense_settle_ns(0.9, 0.1e9), abs=0.02)
     assert result[f"{slow}_change_mv"] == pytest.approx(-30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow", bias.LOOP_NODES)
+def test_slow_loop_node_sets_loop_settling(slow):
+    # The loop node takes about 16 ns, vquad about 5 ns.
+    nodes = {name: second_order(1.0, 0.01, 0.7, 1e9) for name in bias.LOOP_NODES}
+    nodes[slow] = second_order(1.0, 0.01, 0.2, 0.2e9)
+    nodes["vquad"] = second_order(1.9, -0.03, 0.9, 0.15e9)
+    result = bias.figures(TIME, nodes)
+    assert result["loop_settle_ns"] == result[f"{slow}_settle_ns"]
+    assert result["loop_settle_ns"] == pytest.approx(dense_settle_ns(0.2, 0.2e9), abs=0.02)
+    assert result["vquad_settle_ns"] == pytest.approx(dense_settle_ns(0.9, 0.15e9), abs=0.02)
+    assert result["vquad_settle_ns"] < result["loop_settle_ns"]
+    assert "settle_ns" not in result
+
+
+def test_slow_vquad_stays_out_of_loop_settling():
+    # vquad takes about 30 ns, the loop nodes 0.5 to 1.9 ns.
+    nodes = {"iref": second_order(1.0, 0.01, 0.7, 1e9),
+             "vtail": second_order(1.0, 0.01, 0.7, 0.5e9),
+             "vtail_lo": second_order(1.0, 0.01, 0.7, 2e9),
+             "vquad": second_order(1.9, -0.03, 0.9, 0.025e9)}
+    result = bias.figures(TIME, nodes)
+    assert result["loop_settle_ns"] == result["vtail_settle_ns"]
+    assert result["loop_settle_ns"] == pytest.approx(dense_settle_ns(0.7, 0.5e9), abs=0.02)
+    assert result["vquad_settle_ns"] == pytest.approx(dense_settle_ns(0.9, 0.025e9), abs=0.02)
+    assert result["vquad_settle_ns"] > 5 * result["loop_settle_ns"]
 
 
 # POST STEP
 
 def test_post_prints_the_worst(tmp_path):
     nodes = {name: second_order(1.0, 0.01, 0.5, 1e9) for name in bias.LOOP_NODES}
+    nodes["vquad"] = second_order(1.9, -0.03, 0.9, 0.1e9)
     write_record(tmp_path / "bias_step.txt", nodes)
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(printed["overshoot_pct"]) == pytest.approx(16.30, abs=0.1)
     assert float(printed["vtail_settle_ns"]) == pytest.approx(dense_settle_ns(0.5, 1e9), abs=0.02)
+    assert float(printed["loop_settle_ns"]) == pytest.approx(dense_settle_ns(0.5, 1e9), abs=0.02)
+    assert float(printed["vquad_settle_ns"]) == pytest.approx(dense_settle_ns(0.9, 0.1e9), abs=0.02)
+    assert "settle_ns" not in printed
 
 
 def test_post_fails_on_missing_file(tmp_path):
@@ -113,7 +142,7 @@ def test_post_fails_on_missing_file(tmp_path):
 
 
 def test_post_fails_on_garbled_file(tmp_path):
-    nodes = {name: second_order(1.0, 0.01, 0.5, 1e9) for name in bias.LOOP_NODES}
+    nodes = {name: second_order(1.0, 0.01, 0.5, 1e9) for name in bias.STEP_NODES}
     write_record(tmp_path / "bias_step.txt", nodes)
     lines = (tmp_path / "bias_step.txt").read_text().splitlines()
     lines[5000] = lines[5000].replace("e-", "x-", 1)
@@ -123,7 +152,7 @@ def test_post_fails_on_garbled_file(tmp_path):
 
 
 def test_post_fails_on_truncated_record(tmp_path):
-    nodes = {name: second_order(1.0, 0.01, 0.5, 1e9) for name in bias.LOOP_NODES}
+    nodes = {name: second_order(1.0, 0.01, 0.5, 1e9) for name in bias.STEP_NODES}
     write_record(tmp_path / "bias_step.txt", nodes)
     text = (tmp_path / "bias_step.txt").read_text()
     (tmp_path / "bias_step.txt").write_text(text[:len(text) // 2])

@@ -88,13 +88,24 @@ def bias_record(ripple, step=0.5e-12):
     return time, 0.99 + ripple * np.cos(2 * angle + 0.3) + 3 * ripple * np.cos(angle)
 
 
-def write_records(folder, lo=None, if_lag=90.0, bias=None):
+def common_mode_record(buffer, quad_i, quad_q, step=0.5e-12):
+    """Common mode at the buffer and both cores: a 60 GHz tone of each peak, with 30 and 90 GHz beside it."""
+    time = np.arange(0, 23e-9 + step / 2, step)
+    angle = 2 * math.pi * channel.LO_FREQ * time
+    columns = [0.5 + size * np.cos(2 * angle + 0.4) + 0.05 * np.cos(angle) + 0.02 * np.cos(3 * angle)
+               for size in (buffer, quad_i, quad_q)]
+    return time, columns
+
+
+def write_records(folder, lo=None, if_lag=90.0, bias=None, common_mode=None):
     time, if_i, if_q = outputs(0.05, 0.05, if_lag)
     np.savetxt(folder / "channel_if.txt", np.column_stack([time, if_i, time, if_q]))
     time, lo_i, lo_q = lo if lo is not None else lo_record(0.42, 0.51, 0.0)
     np.savetxt(folder / "channel_lo.txt", np.column_stack([time, lo_i, time, lo_q]))
     time, level = bias if bias is not None else bias_record(2e-3)
     np.savetxt(folder / "channel_bias.txt", np.column_stack([time, level]))
+    time, columns = common_mode if common_mode is not None else common_mode_record(40e-3, 8e-3, 11e-3)
+    np.savetxt(folder / "channel_cm.txt", np.column_stack([time, columns[0], time, columns[1], time, columns[2]]))
 
 
 def leading_lo(lead_deg, amplitude_i=0.35, amplitude_q=0.36, step=0.5e-12):
@@ -201,3 +212,34 @@ def test_post_fails_on_missing_and_garbled_bias_records(tmp_path):
     np.savetxt(tmp_path / "channel_bias.txt", np.column_stack([time[keep], level[keep]]))
     run = post(tmp_path)
     assert run.returncode != 0 and "cover" in run.stderr
+
+
+def test_common_mode_is_the_2xlo_tone_of_each_node():
+    time, columns = common_mode_record(40e-3, 8e-3, 11e-3)
+    result = channel.common_mode_figures(time, *columns)
+    assert result["cm_buffer_mv"] == pytest.approx(40.0, rel=5e-3)
+    assert result["cm_quad_i_mv"] == pytest.approx(8.0, rel=5e-3)
+    assert result["cm_quad_q_mv"] == pytest.approx(11.0, rel=5e-3)
+
+    # the order of the nodes follows the columns
+    time, columns = common_mode_record(2e-3, 30e-3, 5e-3)
+    result = channel.common_mode_figures(time, *columns)
+    assert result["cm_quad_i_mv"] == pytest.approx(30.0, rel=5e-3)
+    assert result["cm_buffer_mv"] == pytest.approx(2.0, rel=2e-2)
+
+
+def test_post_prints_and_checks_the_common_mode(tmp_path):
+    write_records(tmp_path)
+    run = post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["cm_quad_q_mv"]) == pytest.approx(11.0, rel=5e-3)
+
+    (tmp_path / "channel_cm.txt").unlink()
+    run = post(tmp_path)
+    assert run.returncode != 0 and "channel_cm.txt" in run.stderr
+
+    time, columns = common_mode_record(40e-3, 8e-3, 11e-3)
+    np.savetxt(tmp_path / "channel_cm.txt", np.column_stack([time, columns[0], time, columns[1]]))
+    run = post(tmp_path)
+    assert run.returncode != 0 and "columns" in run.stderr

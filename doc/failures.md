@@ -76,12 +76,31 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Slope at the weakest bench drive over 0.25 dB per dB at ss_hot.** Raising vbase by 0.1 V lowered the transconductors' Vce and moved the slope between 0.2 and 0.28 V of LO from 0.229 to 0.264 dB per dB at ss_hot. Fix: quads of Nx=3. At ss_hot `mixer_lo` read 0.50 dB per dB with Nx=1, 0.264 with Nx=2, 0.211 with Nx=3 and 0.194 with Nx=4. Nx=3 was taken, since Nx=4 loads the LO ports with a third more capacitance for 0.02 dB per dB.
 - **Slope over the limit again on the extracted cores.** With the drawn unit array the slope at ss_hot rose from 0.195 to 0.297 dB per dB (0.160 at tt). Each emitter net carried 46 fF, about 19 fF of it sidewall to the emitter band's shields 0.4 um away and 5 fF from collector wires and drops that crossed the whole band. The schematic core with 46.5 fF added to each emitter net read 0.273, and the extracted core with its emitter wiring removed read 0.217, so the emitter load is the main cause (about 0.002 dB per dB per fF). The 0.5 ps step read 0.2955, so the bench's 1 ps step is not the cause.
 - **Emitter routes redrawn, still over.** Shields at 1.5 um, 0.8 um tracks in the order emip, emqp, emqn, emin, so that each collector wire and drop ends at its own track, and tracks trimmed to their taps cut the emitter nets to 26 to 30 fF and the slope at ss_hot to 0.266. Widening the tail band (tail wiring 52 to 38 fF) moved it by 0.0003, and moving the quad drops off the base stubs left the LO to emitter coupling at 0.73 fF, so both were reverted. In scratch runs on the redrawn wiring, four Nx=1 units a transconductor instead of eight read 0.234 (1.35 dB less IF gain), four Nx=2 units 0.263, Nx=4 quads 0.258 and Nx=2 quads 0.312. The emitter area, not the unit count, sets it. Not fixed; the row stays open with its best figure, 0.266.
+- **Slope judged on the wrong window.** `mixer_lo` set its EMF 1.17 times each level's name for a pin load of 15 %, but the Nx=3 quads with their extracted capacitance take 21 to 24 %. The level named 0.2 V reached the pins at 0.178 V at ss_hot and the one named 0.28 V at about 0.251 V, so the 0.2675 dB/dB that failed the row, and the three attempts above, were judged over 0.178 to 0.251 V. Fix: a 0.6 ns run at each level measures the pins' share of the EMF (75.7 to 81.5 %), the record runs at the EMF that it gives, and the post step refuses a level whose I or Q pins miss its name by more than 2 %. On the same netlist the slope over exactly 0.2 to 0.28 V reads 0.2255 dB/dB at ss_hot and 0.2259 with slow HBTs and fast passives at 125 C (`signoff sim signoff/nereid.toml mixer_lo --corner ss_hot`, `signoff sim crossings/nereid_crossings.toml mixer_lo --corner hbt_wcs_passive_bcs`), so the row is met and the three attempts were not needed for it.
+- **The phase meter reads 30 GHz tones 0.3 % low on a 1 ps record.** Its linear resampling loses about (omega h)^2/12 of the amplitude, so `mixer_lo` first read its pin levels 0.3 % low. Fix: the mixer post step takes the pin levels from the simulator's own samples. The gains keep the meter, as `core_match` does, where the error reads both tones alike. The channel's 0.2 ps records lose about 0.01 %.
 - **Slope judged on the I core only.** The bench's slope took the I gains alone. Fix: it takes the larger of the I and Q slopes; on the redrawn core they read 0.2658 and 0.2661.
 - **Scratch decks stopped at the rppd model.** A deck copied out of a signoff run did not load the OSDI models. Fix: point `SPICE_USERINIT_DIR` at that run's `spice/` folder.
 
 ## I/Q amplitude imbalance
 
 - **Q gain 0.66 dB below I at tt (0.92 dB at ff_cold).** The fundamentals at the I and Q quads differed by only 0.1 dB (373 and 369 mV), and the mixer's gain is flat within 0.1 dB from 0.3 to 0.7 V of sine drive, so neither the split nor the level was the cause. The LO buffer's hard-switched pair puts out a third harmonic, and the hybrid passes it to the near-end (loq) port at 113 mV against 42 mV at loi. In phase with the fundamental, it flattens the Q quads' zero crossings and slows their switching. Fix: a series trap at 90 GHz (156 pH and 20 fF) on each buffer output, with the tank coils retuned from 0.56 to 0.39 nH. The third harmonic at loq fell to 12 mV and the imbalance at tt to 0.05 dB.
+
+## LO path spread
+
+- **The buffer's harmonics set the cores' offset.** With a trap at 90 GHz alone, the pair's square-wave current left 43 to 53 mV of 60 GHz common mode on the buffer outputs, and both hybrids carried it to the quad bases. A series trap at 60 GHz (40 fF) on each output took the common mode down to 8 to 22 mV, but the offset at ff_cold then grew from +1.6 to +4.1 deg. The third and fifth harmonics, which the near-end (loq) ports receive at two to three times the far-end level, were the next term, and the two traps resonated the node near 150 GHz (75 ohm there at ff_cold, against 43 ohm at 30 GHz). Fix: traps at 60, 90 and 150 GHz, with 120 fF MIMs for the 60 and 90 GHz traps, so that a MIM corner of 10 % detunes each by only a few ohms, and no shunt resistor on the tank, since the larger traps already pulled the LO at the quads down to 0.27 V at ff_cold. `records/traps/run.sh` runs the LO path at code 4 for each set on the final netlist:
+
+  | Traps | Offset tt | Offset ss_hot | Offset ff_cold | LO at the I quads, ff_cold |
+  |---|---|---|---|---|
+  | 90 GHz, 20 fF (before) | -2.02 deg | -5.87 deg | +1.63 deg | 0.319 V |
+  | 60 GHz 40 fF, 90 GHz 20 fF | +0.51 deg | -2.09 deg | +4.06 deg | 0.304 V |
+  | 60, 90 and 150 GHz, 40, 40 and 15 fF | +0.35 deg | -1.85 deg | +2.49 deg | 0.295 V |
+  | 60 GHz 60 fF, 90 GHz 120 fF, 150 GHz 20 fF, shunt kept | +0.16 deg | -1.40 deg | +1.16 deg | 0.268 V |
+  | 120, 120 and 20 fF, no shunt (chosen) | +0.35 deg | -1.16 deg | +1.21 deg | 0.281 V |
+
+  `records/offset/run.sh` took the offset apart at ff_cold on a copy with the 40, 40 and 15 fF set, before the bias and hybrid changes of this section: +1.95 deg of it came from the odd harmonics, +0.77 from the I/Q level (5.5 deg/dB) and +0.30 from the common mode, and driving the hybrids with the buffer's fundamental alone left +0.22 deg, so the harmonics came from the buffer and not from the quads.
+- **Offset row missed after the traps.** What is left of the offset follows the I/Q split at the quads, which the cores turn into IF phase at 2.5 to 4 deg/dB. With the isolation termination of the next entry the split swings from -0.54 dB (ss_hot) to +0.30 dB (ff_cold), and the channel reads -1.46 to +1.18 deg of offset against +/-1 deg. With the old termination the split swung less and the offset met the row (-0.86 to +0.78 deg at tt, ss_hot, ff_cold and the two split crossings), but there the LO quadrature spread took the IF quadrature at code 4 from 88.4 to 95.7 deg, and no trim range could centre both. Those figures come from the LO path deck (`signoff sim records/nereid_records.toml offset_lo_path --corner CORNER --at code_a=4 --at code_b=4`) and the channel bench on a copy whose `spice/trd_hybrid.sp` is that of commit b71ab23, with the traps and bias of this change. We kept the termination, because the IF quadrature is what the trim and a calibration must hold. Not fixed: listed in `signoff/pending`.
+- **LO quadrature followed the MIM corner.** At code 4 hybrid_ac read 92.6 deg at tt, +3.5 deg at ss_hot and -3.6 deg at ff_cold. `records/passives/run.sh` isolates each family and element at tt: the cap corner gives +2.60/-2.42 deg (the fixed Cs +1.89/-1.79, the bank +0.49/-0.49), the res corner +0.79/-0.69 (the three hybrid terminations), the HBT corner +0.07/-0.09, the switches +/-0.09, and nothing before the hybrid's input counts. With lossless coils the quadrature is flat with frequency, so the spread is the coils' loss: it gives each mode a complex line impedance, and the error grows by about 1.5 deg per GHz of electrical length, which the MIM corner moves by 5 %. Fix: the isolated port terminated at 122 ohm, whose reflection of the through wave opposes that slope, 34 fF at the near-end port of line 2 to bring the quadrature back down, and 10 fF more fixed Cs in cell 4. hybrid_ac then reads +1.06/-1.04 deg of spread over the corners and crossings. Tried first and dropped: rppd between the lines (slope worse), rppd from every node to ground (no effect on the slope, up to 1 dB of LO lost), the coupling MIMs at 0.7 of their area (0.36 dB of LO lost for 0.08 deg), and the termination raised with fixed Cs alone to recentre (0.8 dB of split).
+- **Code 4 off centre.** With the new termination code 4 read 92.8 deg at tt in the channel. Fix: cell 2 carries 7.5 fF more fixed Cs and cell 3 7.5 fF less, about 0.32 deg per fF at tt in hybrid_ac, and code 4 reads 90.02 deg at tt.
 
 ## Mixer core layout
 
