@@ -13,6 +13,43 @@ The sign-off corners pair slow devices with low supply and fast devices with hig
 
 The coil Q cases run a copy of `spice/` in which every coil's series loss is scaled by 12/Q.
 
+## Harmonic traps, high isolation termination and code 4 centred
+
+Run on commit 110134b, where the LO buffer traps its second, third and fifth harmonics, each hybrid's isolated port is terminated at 122 ohm and code 4 is centred at tt. Each crossing ran in a process of its own, `BENCHES="hybrid_ac lna_sp lna_noise bias_step calibration_room channel" CASES=CASE crossings/run.sh 2` (the Q 9 case without the LNA benches, the Q 17 case with `calibration_room` and `channel` only), and `make room` covered the sign-off corners (`BENCHES=calibration_room CASES="tt ss_hot ss_cold ff_cold" crossings/run.sh 1`). The trim bench and `mixer_lo` were not run at the crossings on this commit, because the machine's time went to the runs below and to CI; their figures at the crossings are those of the earlier sections.
+
+| Case | Quadrature at code 4 | LO quadrature at the quads | Cores' offset | Gain I / Q at code 4 | LO at the I / Q quads | Forward Vbc, buffer pair | Least tail Vce | Buffer current | Peak Vce | Supply power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 90.02 deg | 89.70 deg | +0.32 deg | 27.24 / 27.23 dB | 0.297 / 0.299 V | 0.199 V | 0.334 V | 11.93 mA | 1.20 V | 65.3 mW |
+| ss_hot | 89.39 deg | 90.56 deg | -1.17 deg | 22.50 / 22.42 dB | 0.301 / 0.283 V | 0.111 V | 0.205 V | 11.90 mA | 1.27 V | 61.4 mW |
+| ss_cold | 88.33 deg | 89.79 deg | -1.46 deg | 28.63 / 28.54 dB | 0.304 / 0.288 V | 0.345 V | 0.222 V | 11.75 mA | 1.14 V | 60.6 mW |
+| ff_cold | 90.04 deg | 88.86 deg | +1.18 deg | 30.90 / 30.95 dB | 0.281 / 0.291 V | 0.180 V | 0.382 V | 11.96 mA | 1.20 V | 69.3 mW |
+| `ss_cold_high` | 88.26 deg | 89.59 deg | -1.33 deg | 28.80 / 28.72 dB | 0.302 / 0.288 V | 0.239 V | 0.337 V | 11.77 mA | 1.25 V | 67.8 mW |
+| `hbt_wcs_passive_bcs` | 91.06 deg | 90.82 deg | +0.24 deg | 19.97 / 20.00 dB | 0.277 / 0.282 V | 0.111 V | 0.261 V | 11.90 mA | 1.24 V | 62.1 mW |
+| `hbt_bcs_passive_wcs` | 85.80 deg | 88.08 deg | -2.28 deg | 33.27 / 33.17 dB | 0.306 / 0.294 V | 0.196 V | 0.351 V | 11.97 mA | 1.21 V | 68.5 mW |
+| coil Q 9 at ss_hot | 90.40 deg | 92.06 deg | -1.66 deg | 21.89 / 21.78 dB | 0.266 / 0.246 V | 0.108 V | 0.205 V | 11.90 mA | 1.27 V | 61.4 mW |
+| coil Q 17 at ff_cold | 91.07 deg | 89.17 deg | +1.90 deg | 31.19 / 31.26 dB | 0.311 / 0.327 V | 0.182 V | 0.383 V | 11.96 mA | 1.20 V | 69.3 mW |
+
+The sign-off corners come from the channel bench on the same commit (`signoff sim signoff/nereid.toml channel --corner CORNER --samples 0`).
+
+| Case | Quadrature, codes (0, 0) / (7, 7) | Room below / above 90 deg | Hybrid quadrature, codes 0 / 4 / 7 | Step ratio | Split change | Split at code 4 | Bias step overshoot | Loop settling | vquad settling |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 83.79 / 94.80 deg | 6.21 / 4.80 deg | 85.0 / 90.3 / 94.0 deg | 1.11 | 0.08 dB | +0.18 dB | | | |
+| ss_hot | 83.45 / 93.74 deg | 6.55 / 3.74 deg | 84.5 / 91.0 / 95.4 deg | 1.15 | 0.18 dB | -0.39 dB | | | |
+| ss_cold | 81.17 / 93.59 deg | 8.83 / 3.59 deg | | | | | | | |
+| ff_cold | 84.83 / 94.32 deg | 5.17 / 4.32 deg | 85.3 / 89.5 / 92.6 deg | 1.08 | 0.19 dB | +0.39 dB | | | |
+| `ss_cold_high` | 81.03 / 93.60 deg | 8.97 / 3.60 deg | 83.6 / 90.1 / 94.8 deg | 1.13 | 0.05 dB | -0.27 dB | 0.46 % | 2.01 ns | 30.1 ns |
+| `ff_hot_low` | 85.48 / 93.79 deg | 4.52 / 3.79 deg | 85.7 / 89.9 / 93.0 deg | 1.09 | 0.12 dB | +0.28 dB | 5.53 % | 2.45 ns | 20.9 ns |
+| `hbt_wcs_passive_bcs` | 86.67 / 94.41 deg | 3.33 / 4.41 deg | 86.8 / 91.1 / 94.2 deg | 1.09 | 0.13 dB | +0.22 dB | 4.24 % | 2.40 ns | 21.2 ns |
+| `hbt_bcs_passive_wcs` | 77.34 / 92.26 deg | 12.66 / 2.26 deg | 82.5 / 89.0 / 93.5 deg | 1.14 | 0.06 dB | -0.23 dB | 0.33 % | 2.04 ns | 30.0 ns |
+| coil Q 9 at ss_hot | 84.42 / 94.75 deg | 5.58 / 4.75 deg | 86.4 / 92.4 / 96.6 deg | 1.17 | 0.33 dB | -0.56 dB | 1.69 % | 2.19 ns | 31.2 ns |
+| coil Q 17 at ff_cold | 85.79 / 95.44 deg | 4.21 / 5.44 deg | | | | | | | |
+
+The hybrid rows at tt, ss_hot and ff_cold come from `signoff sim signoff/nereid.toml hybrid_ac --corner CORNER --samples 0` on the same commit. Blank cells were not run. The channel bench at `ff_hot_low` ran past its 30 minute limit while nine other runs shared the machine, so that case has no channel row on this commit.
+
+90 deg lies inside codes (0, 0) to (7, 7) in every case, with at least 2.26 deg to spare (above it, with fast HBTs and slow passives at -40 C), against the 1.5 deg that twice the mismatch sigma at ss_hot asks. The LNA meets its rows in every crossing (NF at most 4.34 dB, S11 at most -16.8 dB, mu at least 1.15), the buffer carries 11.77 to 11.97 mA, and every tail keeps at least 0.205 V.
+
+The IF quadrature at code 4 lies within +1.05/-1.76 deg of tt at the sign-off corners, `ss_cold_high`, `hbt_wcs_passive_bcs` and the coil cases, but reads 4.2 deg below tt with fast HBTs and slow passives at -40 C and 2.625 V. There the LO quadrature at the quads is 1.6 deg below tt, and the cores add -2.3 deg, with the Q quads' LO 0.36 dB below the I quads'. The cores' offset misses its +/-1 deg at ss_hot, ss_cold, ff_cold and four of the five crossings with a channel row, and the split crossing sets the largest miss (listed in `signoff/pending`). With Q 9 coils at ss_hot the bank's split change reads 0.33 dB against 0.25 dB, as before.
+
 ## Split bias and re-centred trim range
 
 Run on commit 55396c0, where the LO buffer has a bias of its own and the trim range is re-centred. The channel, trim, hybrid and mixer benches ran with `BENCHES="hybrid_ac mixer_lo channel trim" CASES="..." crossings/run.sh 2`, three scripts side by side, each with two cases (`hbt_wcs_passive_bcs 9:ss_hot`, `ss_cold_high ff_hot_low` and `hbt_bcs_passive_wcs 17:ff_cold`), beside the mismatch trims below. The LNA and the bias tree's step bench ran before the re-centring, on commit 37617ff, with `BENCHES="lna_sp lna_noise bias_step" crossings/run.sh 2`. Neither bench sees the hybrids' fixed Cs.
