@@ -39,7 +39,7 @@ At the reset code 4 on both hybrids:
 
 Code 4 now reads within 0.03 deg of 90 deg at tt, and the IF quadrature at code 4 stays within 1.7 deg of tt at the four corners. The traps took the 60 GHz common mode at the buffer outputs from 43 to 53 mV down to 3 to 9 mV (`records/traps/run.sh`). The cores' offset still misses its +/-1 deg at ss_hot, ss_cold and ff_cold, because the cores turn the hybrids' I/Q split (Q below I by 0.5 dB at the slow corners) into IF phase; it is listed in `signoff/pending` with the trade that keeps it there.
 
-The LO slope of the mixer, now taken at exactly 0.2 and 0.28 V at the quad pins, reads 0.2255 dB/dB at ss_hot and 0.2259 dB/dB with slow HBTs and fast passives at 125 C, against 0.25 dB/dB (`mixer_lo` on the netlist before the bias change of this commit).
+The LO slope of the mixer, now taken at exactly 0.2 and 0.28 V at the quad pins, reads 0.2255 dB/dB at ss_hot and 0.2259 dB/dB with slow HBTs and fast passives at 125 C, against 0.25 dB/dB (`mixer_lo` on the netlist before the bias change of this commit), and 0.2239 dB/dB at ss_hot on commit 052b8af (`signoff sim signoff/nereid.toml mixer_lo --corner ss_hot --samples 0`).
 
 Outside CI, `make room` and the crossing runs on commit 110134b find 90 deg inside codes (0, 0) to (7, 7) at every corner and crossing with at least 2.26 deg to spare at each end, and the LO buffer current within 11.75 to 11.97 mA everywhere that was run (`doc/crossings.md`). The figures after trim and the model's figures come from the CI run of each submission (`make datasheet` writes them into `doc/datasheet.md`); they were not rerun for this page.
 
