@@ -22,15 +22,7 @@ def fundamental(time, values, freq, start, stop):
     exact, as the deck's own measure does.
     """
     time, values = phase.check_record(time, values)
-    cycles = (stop - start) * freq
-    whole = round(cycles)
-    if whole < 2 or abs(cycles - whole) > 1e-6 * whole:
-        raise phase.RecordError(f"window holds {cycles:.6g} cycles, not a whole number of at least 2")
-    slack = 0.02 / freq
-    if time[0] > start + slack or time[-1] < stop - slack:
-        raise phase.RecordError(
-            f"record {time[0]:.4g}..{time[-1]:.4g} s does not cover the window "
-            f"{start:.4g}..{stop:.4g} s")
+    phase.whole_cycles(time, freq, start, stop)
 
     inside = (time > start) & (time < stop)
     edges = np.interp([start, stop], time, values)

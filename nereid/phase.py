@@ -24,13 +24,8 @@ def check_record(time, values):
     return time, values
 
 
-def tone(time, values, freq, start, stop, points_per_cycle=None):
-    """Amplitude and phase (deg) of the tone at freq over [start, stop].
-
-    The phase is that of A*cos(2*pi*freq*(t - start) + phase). The window must
-    hold a whole number of cycles, at least two, and lie inside the record.
-    """
-    time, values = check_record(time, values)
+def whole_cycles(time, freq, start, stop):
+    """Whole cycles of freq in the window [start, stop], which the record must cover."""
     if not (freq > 0 and stop > start):
         raise RecordError("frequency and window must be positive")
 
@@ -40,7 +35,6 @@ def tone(time, values, freq, start, stop, points_per_cycle=None):
         raise RecordError(f"window holds {cycles:.6g} cycles, not a whole number")
     if whole < 2:
         raise RecordError(f"window holds {whole} cycle(s), at least 2 are needed")
-    span = stop - start
     # A simulator's first saved point can land a fraction of a step past the
     # window's start, so allow 2 % of a cycle at either end.
     slack = 0.02 / freq
@@ -48,6 +42,18 @@ def tone(time, values, freq, start, stop, points_per_cycle=None):
         raise RecordError(
             f"record {time[0]:.4g}..{time[-1]:.4g} s does not cover the window "
             f"{start:.4g}..{stop:.4g} s")
+    return whole
+
+
+def tone(time, values, freq, start, stop, points_per_cycle=None):
+    """Amplitude and phase (deg) of the tone at freq over [start, stop].
+
+    The phase is that of A*cos(2*pi*freq*(t - start) + phase). The window must
+    hold a whole number of cycles, at least two, and lie inside the record.
+    """
+    time, values = check_record(time, values)
+    whole = whole_cycles(time, freq, start, stop)
+    span = stop - start
 
     # Resample finely: the IF sits under LO harmonics that would alias on a coarse grid.
     inside = np.count_nonzero((time >= start) & (time <= stop))
