@@ -26,81 +26,31 @@ XCRQP loqp gnd cparasitic c=5f                $ 20 um route
 XCRQN loqn gnd cparasitic c=5f                $ 20 um route
 
 * TAILS
-* Thirty Nx=1 units per tail at the reference's 0.1 mA per emitter, since the
+* Ten Nx=3 units per tail at the reference's 0.1 mA per emitter, since the
 * kit draws one mismatch per instance and the I/Q gain match follows the two
-* tail currents. Six rppd units in parallel give 1/30 of the reference's
-* degeneration.
-XQTI_1 taili vtail emti gnd npn13G2 Nx=1      $ 3 mA in thirty units
-XQTI_2 taili vtail emti gnd npn13G2 Nx=1
-XQTI_3 taili vtail emti gnd npn13G2 Nx=1
-XQTI_4 taili vtail emti gnd npn13G2 Nx=1
-XQTI_5 taili vtail emti gnd npn13G2 Nx=1
-XQTI_6 taili vtail emti gnd npn13G2 Nx=1
-XQTI_7 taili vtail emti gnd npn13G2 Nx=1
-XQTI_8 taili vtail emti gnd npn13G2 Nx=1
-XQTI_9 taili vtail emti gnd npn13G2 Nx=1
-XQTI_10 taili vtail emti gnd npn13G2 Nx=1
-XQTI_11 taili vtail emti gnd npn13G2 Nx=1
-XQTI_12 taili vtail emti gnd npn13G2 Nx=1
-XQTI_13 taili vtail emti gnd npn13G2 Nx=1
-XQTI_14 taili vtail emti gnd npn13G2 Nx=1
-XQTI_15 taili vtail emti gnd npn13G2 Nx=1
-XQTI_16 taili vtail emti gnd npn13G2 Nx=1
-XQTI_17 taili vtail emti gnd npn13G2 Nx=1
-XQTI_18 taili vtail emti gnd npn13G2 Nx=1
-XQTI_19 taili vtail emti gnd npn13G2 Nx=1
-XQTI_20 taili vtail emti gnd npn13G2 Nx=1
-XQTI_21 taili vtail emti gnd npn13G2 Nx=1
-XQTI_22 taili vtail emti gnd npn13G2 Nx=1
-XQTI_23 taili vtail emti gnd npn13G2 Nx=1
-XQTI_24 taili vtail emti gnd npn13G2 Nx=1
-XQTI_25 taili vtail emti gnd npn13G2 Nx=1
-XQTI_26 taili vtail emti gnd npn13G2 Nx=1
-XQTI_27 taili vtail emti gnd npn13G2 Nx=1
-XQTI_28 taili vtail emti gnd npn13G2 Nx=1
-XQTI_29 taili vtail emti gnd npn13G2 Nx=1
-XQTI_30 taili vtail emti gnd npn13G2 Nx=1
-XRTI_1 emti gnd gnd rppd w=3u l=3u b=0        $ 47 ohm as six units, 0.14 V at 3 mA
-XRTI_2 emti gnd gnd rppd w=3u l=3u b=0
-XRTI_3 emti gnd gnd rppd w=3u l=3u b=0
-XRTI_4 emti gnd gnd rppd w=3u l=3u b=0
-XRTI_5 emti gnd gnd rppd w=3u l=3u b=0
-XRTI_6 emti gnd gnd rppd w=3u l=3u b=0
-XQTQ_1 tailq vtail emtq gnd npn13G2 Nx=1      $ same as XQTI_1
-XQTQ_2 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_3 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_4 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_5 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_6 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_7 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_8 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_9 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_10 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_11 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_12 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_13 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_14 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_15 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_16 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_17 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_18 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_19 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_20 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_21 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_22 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_23 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_24 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_25 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_26 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_27 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_28 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_29 tailq vtail emtq gnd npn13G2 Nx=1
-XQTQ_30 tailq vtail emtq gnd npn13G2 Nx=1
-XRTQ_1 emtq gnd gnd rppd w=3u l=3u b=0        $ same as XRTI_1
-XRTQ_2 emtq gnd gnd rppd w=3u l=3u b=0
-XRTQ_3 emtq gnd gnd rppd w=3u l=3u b=0
-XRTQ_4 emtq gnd gnd rppd w=3u l=3u b=0
-XRTQ_5 emtq gnd gnd rppd w=3u l=3u b=0
-XRTQ_6 emtq gnd gnd rppd w=3u l=3u b=0
+* tail currents. The degeneration is six rppd units wide at the unit's
+* length, 1/30 of the reference's, so head and sheet scale together.
+XQTI_1 taili vtail emti gnd npn13G2 Nx=3      $ 3 mA in ten units
+XQTI_2 taili vtail emti gnd npn13G2 Nx=3
+XQTI_3 taili vtail emti gnd npn13G2 Nx=3
+XQTI_4 taili vtail emti gnd npn13G2 Nx=3
+XQTI_5 taili vtail emti gnd npn13G2 Nx=3
+XQTI_6 taili vtail emti gnd npn13G2 Nx=3
+XQTI_7 taili vtail emti gnd npn13G2 Nx=3
+XQTI_8 taili vtail emti gnd npn13G2 Nx=3
+XQTI_9 taili vtail emti gnd npn13G2 Nx=3
+XQTI_10 taili vtail emti gnd npn13G2 Nx=3
+XRTI emti gnd gnd rppd w=18u l=3u b=0        $ 47 ohm, six units wide at the unit's length, 0.14 V at 3 mA
+XQTQ_1 tailq vtail emtq gnd npn13G2 Nx=3      $ same as XQTI_1
+XQTQ_2 tailq vtail emtq gnd npn13G2 Nx=3
+XQTQ_3 tailq vtail emtq gnd npn13G2 Nx=3
+XQTQ_4 tailq vtail emtq gnd npn13G2 Nx=3
+XQTQ_5 tailq vtail emtq gnd npn13G2 Nx=3
+XQTQ_6 tailq vtail emtq gnd npn13G2 Nx=3
+XQTQ_7 tailq vtail emtq gnd npn13G2 Nx=3
+XQTQ_8 tailq vtail emtq gnd npn13G2 Nx=3
+XQTQ_9 tailq vtail emtq gnd npn13G2 Nx=3
+XQTQ_10 tailq vtail emtq gnd npn13G2 Nx=3
+XRTQ emtq gnd gnd rppd w=18u l=3u b=0        $ same as XRTI
 
 .ends iq_mixer

@@ -40,26 +40,17 @@ XRlp vcc outp gnd rppd w=2.16u l=0.5u b=0      $ 92 ohm, about 11 dB to the mixe
 XRln vcc outn gnd rppd w=2.16u l=0.5u b=0      $ matches XRlp
 
 * TAIL
-* Three Nx=10 devices a side run at the reference's 0.1 mA per emitter, and six
-* rppd units in parallel a side give 1/30 of the reference's degeneration.
+* Three Nx=10 devices a side run at the reference's 0.1 mA per emitter, and a
+* resistor six rppd units wide at the unit's length gives 1/30 of the
+* reference's degeneration.
 XQt1 tail vtail et1 gnd npn13G2 Nx=10          $ 1 mA
 XQt2 tail vtail et1 gnd npn13G2 Nx=10          $ same as XQt1
 XQt3 tail vtail et1 gnd npn13G2 Nx=10          $ same as XQt1
-XRt1_1 et1 gnd gnd rppd w=3u l=3u b=0          $ 47 ohm as six units, 0.14 V at 3 mA
-XRt1_2 et1 gnd gnd rppd w=3u l=3u b=0
-XRt1_3 et1 gnd gnd rppd w=3u l=3u b=0
-XRt1_4 et1 gnd gnd rppd w=3u l=3u b=0
-XRt1_5 et1 gnd gnd rppd w=3u l=3u b=0
-XRt1_6 et1 gnd gnd rppd w=3u l=3u b=0
+XRt1 et1 gnd gnd rppd w=18u l=3u b=0          $ 47 ohm, six units wide at the unit's length, 0.14 V at 3 mA
 XQt4 tail vtail et2 gnd npn13G2 Nx=10          $ same as XQt1
 XQt5 tail vtail et2 gnd npn13G2 Nx=10          $ same as XQt1
 XQt6 tail vtail et2 gnd npn13G2 Nx=10          $ same as XQt1
-XRt2_1 et2 gnd gnd rppd w=3u l=3u b=0          $ same as XRt1_1
-XRt2_2 et2 gnd gnd rppd w=3u l=3u b=0
-XRt2_3 et2 gnd gnd rppd w=3u l=3u b=0
-XRt2_4 et2 gnd gnd rppd w=3u l=3u b=0
-XRt2_5 et2 gnd gnd rppd w=3u l=3u b=0
-XRt2_6 et2 gnd gnd rppd w=3u l=3u b=0
+XRt2 et2 gnd gnd rppd w=18u l=3u b=0          $ same as XRt1
 
 * WIRE LOADS
 XWbp basep gnd cparasitic c=3f                 $ coil to base

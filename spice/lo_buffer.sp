@@ -61,35 +61,15 @@ XCH5N h5nc gnd cap_cmim w=3.651u l=3.651u     $ matches XCH5P
 * TAIL
 * Three times the mixer tails' density, since the four Nx=10 devices must
 * carry 12 mA. vtail_lo carries the density step, and the degeneration is six
-* of the bias tree's rppd units in parallel a device, as in the mixer tails.
+* of the bias tree's rppd units wide at the unit's length, as in the mixer tails.
 XQT1 tail vtail emt1 gnd npn13G2 Nx=10        $ 3 mA at 0.3 mA per emitter
-XRT1_1 emt1 gnd gnd rppd w=3u l=3u b=0        $ 47 ohm as six units, 0.14 V at 3 mA
-XRT1_2 emt1 gnd gnd rppd w=3u l=3u b=0
-XRT1_3 emt1 gnd gnd rppd w=3u l=3u b=0
-XRT1_4 emt1 gnd gnd rppd w=3u l=3u b=0
-XRT1_5 emt1 gnd gnd rppd w=3u l=3u b=0
-XRT1_6 emt1 gnd gnd rppd w=3u l=3u b=0
+XRT1 emt1 gnd gnd rppd w=18u l=3u b=0        $ 47 ohm, six units wide at the unit's length, 0.14 V at 3 mA
 XQT2 tail vtail emt2 gnd npn13G2 Nx=10        $ same as XQT1
-XRT2_1 emt2 gnd gnd rppd w=3u l=3u b=0        $ same as XRT1_1
-XRT2_2 emt2 gnd gnd rppd w=3u l=3u b=0
-XRT2_3 emt2 gnd gnd rppd w=3u l=3u b=0
-XRT2_4 emt2 gnd gnd rppd w=3u l=3u b=0
-XRT2_5 emt2 gnd gnd rppd w=3u l=3u b=0
-XRT2_6 emt2 gnd gnd rppd w=3u l=3u b=0
+XRT2 emt2 gnd gnd rppd w=18u l=3u b=0        $ same as XRT1
 XQT3 tail vtail emt3 gnd npn13G2 Nx=10        $ same as XQT1
-XRT3_1 emt3 gnd gnd rppd w=3u l=3u b=0        $ same as XRT1_1
-XRT3_2 emt3 gnd gnd rppd w=3u l=3u b=0
-XRT3_3 emt3 gnd gnd rppd w=3u l=3u b=0
-XRT3_4 emt3 gnd gnd rppd w=3u l=3u b=0
-XRT3_5 emt3 gnd gnd rppd w=3u l=3u b=0
-XRT3_6 emt3 gnd gnd rppd w=3u l=3u b=0
+XRT3 emt3 gnd gnd rppd w=18u l=3u b=0        $ same as XRT1
 XQT4 tail vtail emt4 gnd npn13G2 Nx=10        $ same as XQT1
-XRT4_1 emt4 gnd gnd rppd w=3u l=3u b=0        $ same as XRT1_1
-XRT4_2 emt4 gnd gnd rppd w=3u l=3u b=0
-XRT4_3 emt4 gnd gnd rppd w=3u l=3u b=0
-XRT4_4 emt4 gnd gnd rppd w=3u l=3u b=0
-XRT4_5 emt4 gnd gnd rppd w=3u l=3u b=0
-XRT4_6 emt4 gnd gnd rppd w=3u l=3u b=0
+XRT4 emt4 gnd gnd rppd w=18u l=3u b=0        $ same as XRT1
 
 * WIRE LOADS
 XWBP basep gnd cparasitic c=3f                $ coil to base
