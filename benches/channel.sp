@@ -64,12 +64,12 @@ save xrx.xlna.tail xrx.xlna.et1 xrx.xlna.et2 xrx.xmix.emti xrx.xmix.emtq xrx.vta
 save xrx.xlobuf.emt1 xrx.xlobuf.emt2 xrx.xlobuf.emt3 xrx.xlobuf.emt4
 save @q.xrx.xlobuf.xqt1.qnpn13g2[ic] @q.xrx.xlobuf.xqt2.qnpn13g2[ic]
 save @q.xrx.xlobuf.xqt3.qnpn13g2[ic] @q.xrx.xlobuf.xqt4.qnpn13g2[ic]
-* 1 ns of settling, then a 20 ns record of two IF cycles. A 0.2 ps step reads
-* the quadrature within 0.02 deg of 0.125 ps at tt and ss_hot, where 1 ps is
-* 0.1 to 0.2 deg off. The trim search rewrites rf_freq, record_stop and this
-* line for a short coarse run.
+* 1 ns of settling, then a 20 ns record of two IF cycles. A 0.4 ps step reads
+* the quadrature within 0.02 deg of 0.125 ps at tt and ss_hot for 0.7 of the
+* CPU time of 0.2 ps, where 1 ps is 0.1 to 0.2 deg off. The trim search
+* rewrites rf_freq, record_stop and this line for a short coarse run.
 set record_stop = 21n
-tran 0.1p $record_stop 0 0.2p
+tran 0.1p $record_stop 0 0.4p
 
 * PEAK VCE
 * Devices whose base cannot sink current: LNA and buffer lower pairs,

@@ -58,9 +58,9 @@ CIFQN ifqn 0 0.5p
 .control
 set num_threads=1
 save lobp lobn loip loin loqp loqn ifip ifin ifqp ifqn rfsp rfsn
-* The IF quadrature moves with the square of the largest step, so the step is
-* the channel bench's 0.2 ps.
-tran 0.1p 5n 0 0.2p
+* The channel bench's largest step, so the block and the held run share its
+* small time-step error.
+tran 0.1p 5n 0 0.4p
 let vlo_i = v(loip) - v(loin)
 let vlo_q = v(loqp) - v(loqn)
 let vif_i = v(ifip) - v(ifin)

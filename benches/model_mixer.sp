@@ -49,9 +49,9 @@ XCBQN loqn 0 cparasitic c=4.8f
 .control
 set num_threads=1
 save ifip ifin ifqp ifqn loip loin loqp loqn xmix.basep xmix.basen
-* The IF quadrature moves with the square of the largest step, so the step is
-* the channel bench's 0.2 ps.
-tran 0.1p 5n 0 0.2p
+* The channel bench's largest step, so the block and the held run share its
+* small time-step error.
+tran 0.1p 5n 0 0.4p
 let vif_i = v(ifip) - v(ifin)
 let vif_q = v(ifqp) - v(ifqn)
 let vlo_i = v(loip) - v(loin)

@@ -118,7 +118,7 @@ def line_starting(deck, start):
 def test_search_runs_are_short_and_coarse_and_the_held_run_is_the_bench():
     held = trim.channel_deck("header.spice", "netlist.spice", 5, 4)
     search = trim.channel_deck("header.spice", "netlist.spice", 5, 4, search=True)
-    assert transient(search)[4] == "1p" and transient(held)[4] == "0.2p"
+    assert transient(search)[4] == "1p" and transient(held)[4] == "0.4p"
     assert transient(search)[2] == transient(held)[2] == "$record_stop"
     assert line_starting(held, "set record_stop")[-1] == "21n"
     assert float(line_starting(search, "set record_stop")[-1]) == trim.SEARCH_STOP == 5e-9
@@ -133,11 +133,11 @@ def test_search_record_holds_two_whole_if_cycles():
     assert cycles == pytest.approx(2.0)
 
 
-@pytest.mark.parametrize("missing", ["tran 0.1p $record_stop 0 0.2p", "set record_stop = 21n",
+@pytest.mark.parametrize("missing", ["tran 0.1p $record_stop 0 0.4p", "set record_stop = 21n",
                                      ".param rf_freq=30.1e9"])
 def test_search_deck_needs_each_line_once(tmp_path, monkeypatch, missing):
     lines = ["title", ".param code_a=4 code_b=4", ".param rf_freq=30.1e9", ".control",
-             "set record_stop = 21n", "tran 0.1p $record_stop 0 0.2p", ".endc"]
+             "set record_stop = 21n", "tran 0.1p $record_stop 0 0.4p", ".endc"]
     (tmp_path / "benches").mkdir()
     monkeypatch.setattr(bench, "ROOT", tmp_path)
     (tmp_path / "benches" / "channel.sp").write_text("\n".join(lines) + "\n")
