@@ -107,18 +107,28 @@ class Bit(NamedTuple):
     coff_ff: float
 
 
-END_BANK = (                                          # cells 1 and 4
+CELL1_BANK = (
     Bit(1.91, 5.5, 3, 0.796),
     Bit(2.62, 10.0, 5, 1.446),
     Bit(3.83, 27.2, 11, 3.942),
 )
-INNER_BANK = (                                        # cells 2 and 3
+CELL2_BANK = (
     Bit(2.62, 10.3, 5, 1.495),
     Bit(3.58, 18.7, 7, 2.750),
     Bit(5.23, 50.9, 21, 7.320),
 )
-BANKS = (END_BANK, INNER_BANK, INNER_BANK, END_BANK)
-FIXED_SIDE_UM = (5.83, 6.095, 5.351, 6.605)              # XCSA and XCSB of each cell
+CELL3_BANK = (                                        # cell 2's switches, smaller MIMs
+    Bit(2.472, 10.3, 5, 1.495),
+    Bit(3.378, 18.7, 7, 2.750),
+    Bit(4.937, 50.9, 21, 7.320),
+)
+CELL4_BANK = (                                        # cell 1's switches, smaller MIMs
+    Bit(1.703, 5.5, 3, 0.796),
+    Bit(2.338, 10.0, 5, 1.446),
+    Bit(3.420, 27.2, 11, 3.942),
+)
+BANKS = (CELL1_BANK, CELL2_BANK, CELL3_BANK, CELL4_BANK)
+FIXED_SIDE_UM = (5.681, 6.048, 5.087, 6.639)             # XCSA and XCSB of each cell
 DECK = ROOT / "spice/trd_hybrid.sp"
 
 
@@ -213,7 +223,6 @@ def test_bank_span_of_codes_1_to_6_holds_quadrature():
     assert any(meets_limits(response) for response in curve[1:7])
 
 
-@pytest.mark.xfail(strict=True, reason=REAL_PORTS)
 def test_bank_steps_are_even():
     curve = code_curve()
     assert even_steps(curve), steps(curve)

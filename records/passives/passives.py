@@ -49,6 +49,7 @@ CAP_GROUPS = [
                                               ("cpar", "spice/trd_hybrid.sp", r"XC(IN|Q|I)P")]),
     ("hybrid fixed Cs MIMs", [("mim", "spice/trd_hybrid.sp", r"XCS[AB]\d")]),
     ("hybrid Ce MIMs", [("mim", "spice/trd_hybrid.sp", r"XCE[AB]\d")]),
+    ("hybrid output shunt MIM", [("mim", "spice/trd_hybrid.sp", r"XCQB")]),
     ("hybrid trim bank MIMs", [("mim", "spice/trd_hybrid.sp", r"XCT[AB]\d\d")]),
     ("hybrid bottom plates (Cs, bank)", [("cpar", "spice/trd_hybrid.sp", r"XC(S[AB]P\d|T[AB]P\d\d)")]),
     ("buffer trap MIMs", [("mim", "spice/lo_buffer.sp", r"XCH\d[PN]")]),
@@ -62,7 +63,8 @@ CAP_GROUPS = [
     ("bias tree MIMs", [("mim", "spice/bias_tree.sp", r"XC\w+")]),
 ]
 RES_GROUPS = [
-    ("hybrid terminations", [("rppd", "spice/trd_hybrid.sp", r"XR(ISO|Q|I)")]),
+    ("hybrid isolation termination", [("rppd", "spice/trd_hybrid.sp", r"XRISO")]),
+    ("hybrid output terminations", [("rppd", "spice/trd_hybrid.sp", r"XR(Q|I)")]),
     ("switch bias rppd", [("rppd", "spice/trd_hybrid.sp", r"XRT[GAB]\d\d")]),
     ("buffer loads", [("rppd", "spice/lo_buffer.sp", r"XRL[PN]")]),
     ("buffer input, base and tail rppd", [("rppd", "spice/lo_buffer.sp", r"XR(IN|B[PN]|T\d\w*)")]),
@@ -84,19 +86,12 @@ COIL_GROUPS = [
 ]
 
 # CANDIDATE CHANGES OF THE HYBRID
-# (old line start, new line) in spice/trd_hybrid.sp; None as old adds the line after XRQ
-CS4_LINES = [
-    ("XCSA4 a4 b4 cap_cmim w=6.35u l=6.35u", "XCSA4 a4 b4 cap_cmim w=6.605u l=6.605u"),
-    ("XCSAP4 b4 gnd cparasitic c=1.22f", "XCSAP4 b4 gnd cparasitic c=1.44f"),
-    ("XCSB4 b4 a4 cap_cmim w=6.35u l=6.35u", "XCSB4 b4 a4 cap_cmim w=6.605u l=6.605u"),
-    ("XCSBP4 a4 gnd cparasitic c=1.22f", "XCSBP4 a4 gnd cparasitic c=1.44f"),
-]
+# (old line start, new line) in spice/trd_hybrid.sp; None as old adds the line after XRQ.
+# A path in place of the list is a whole netlist that replaces spice/trd_hybrid.sp, and
+# "git:REVISION" takes the netlist of that commit.
 CANDIDATES = {
     "drawn": [],
-    "iso_112_cs4_133_cqb_30": [("XRISO a5 gnd gnd rppd w=8u l=1.27u b=0", "XRISO a5 gnd gnd rppd w=8u l=3.18u b=0"),
-                               *CS4_LINES, (None, "XCQB b0 gnd cap_cmim w=4.44u l=4.44u")],
-    "iso_122_cs4_133_cqb_34": [("XRISO a5 gnd gnd rppd w=8u l=1.27u b=0", "XRISO a5 gnd gnd rppd w=8u l=3.49u b=0"),
-                               *CS4_LINES, (None, "XCQB b0 gnd cap_cmim w=4.72u l=4.72u")],
+    "before_split": "git:b7ea989",
 }
 EIGHT = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_high", "ff_hot_low", "hbt_wcs_passive_bcs", "hbt_bcs_passive_wcs")
 COIL_CASES = ((9, "ss_hot"), (17, "ff_cold"))
@@ -280,8 +275,15 @@ def group_table(pool, base, title, groups, sides, labels, family=None):
 def candidate_copy(name, changes, q=None):
     copy = make_copy(f"{name}_q{q}" if q else name)
     path = copy / "spice" / "trd_hybrid.sp"
-    text = path.read_text()
-    for old, new in changes:
+    if isinstance(changes, str) and changes.startswith("git:"):
+        changes = subprocess.run(["git", "show", f"{changes[4:]}:spice/trd_hybrid.sp"], cwd=ROOT,
+                                 check=True, capture_output=True, text=True).stdout
+        text = changes
+    elif isinstance(changes, Path):
+        text = changes.read_text()
+    else:
+        text = path.read_text()
+    for old, new in changes if isinstance(changes, list) else []:
         if old is None:
             text, count = re.subn(r"^(XRQ b0 .*)$", lambda match: new + "\n" + match.group(1), text, count=1, flags=re.M)
         else:

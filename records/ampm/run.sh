@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# Usage: records/ampm/run.sh CORNER... runs the two mixer cores from ideal
+# 50 ohm LO ports with the Q level 0.5 dB below and above the I level, at
+# three LO levels, and prints each core offset and the AM-PM that follows.
+# Runs go to build/records/ampm, AMPM_JOBS (default 4) at a time.
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+test -f build/gds/iq_mixer_core.gds || { echo "ampm: run make layout first"; exit 1; }
+out=build/records/ampm
+mkdir -p $out
+jobs=()
+for corner in "$@"; do
+  for lo in 0.29 0.35 0.42; do
+    for split in -0.5 0.5; do
+      jobs+=("$corner $lo $split")
+    done
+  done
+done
+printf '%s\n' "${jobs[@]}" | xargs -P "${AMPM_JOBS:-4}" -L 1 sh -c \
+  'signoff sim records/ampm/ampm.toml ampm --corner $0 --samples 0 --at lo=$1 --at split_db=$2 --out build/records/ampm/$0.$1.$2 > build/records/ampm/$0.$1.$2.log 2>&1 || echo "ampm: run $0 $1 $2 failed"'
+printf '| corner | LO at I pins | split at pins | core offset |\n| --- | --- | --- | --- |\n'
+for corner in "$@"; do
+  for lo in 0.29 0.35 0.42; do
+    for split in -0.5 0.5; do
+      log=$(ls $out/$corner.$lo.$split/spec/ampm/*/post.log)
+      value() { sed -n "s/^$1 = //p" "$log"; }
+      printf '| %s | %s V | %s dB | %s deg |\n' "$corner" "$(value lo_i_v)" "$(value split_pins_db)" "$(value core_offset_deg)"
+    done
+  done
+done
