@@ -232,10 +232,14 @@ with its severity, what was done about it, and the test or run that covers it no
      - Series traps at 60, 90 and 150 GHz on each buffer output. With the second
        harmonic alone trapped, the buffer's third and fifth harmonics became the
        largest terms at ff_cold, so all three are trapped. The channel prints the
-       60 GHz common mode at the buffer and both cores' quad bases.
+       60 GHz common mode at the buffer and both cores' quad bases. What the traps
+       left followed the hybrid's I/Q split, which the cores turn into IF phase at 3
+       to 6 deg/dB, so the hybrid's coils and fixed Cs are 5 % smaller and the split
+       at code 4 no longer follows the MIM corner together with the terminations.
      - ``channel`` at every corner (row ``core_offset``, figures ``cm_buffer_mv``,
        ``cm_quad_i_mv``, ``cm_quad_q_mv``); ``records/traps/run.sh``;
-       ``records/offset/run.sh``
+       ``records/offset/run.sh``; ``records/ampm/run.sh``;
+       ``records/passives/run.sh groups``
    * - 24
      - The trim range leaves no room for a calibration at the hot split crossing: code
        7 reaches only about 90.0 to 90.4 deg there.
@@ -259,7 +263,8 @@ with its severity, what was done about it, and the test or run that covers it no
        reference's density and their degeneration carries a head resistance of the
        opposite temperature coefficient.
      - minor
-     - Every tail degeneration and the reference's are built from one rppd unit, and
+     - Every tail degeneration and the reference's are built from one rppd unit (in
+       series, or one resistor several units wide at the unit's length), and
        the buffer's density step is carried by the emitter ratio of its own beta
        helper.
      - ``channel`` at every corner (row ``buffer_current``) and at the crossings

@@ -2,7 +2,7 @@
 
 nereid-mix is a 30 GHz I/Q downconversion channel on IHP SG13G2 for a Ka-band radar sensor. A differential cascode LNA drives two double-balanced Gilbert mixers. The LO is buffered by a cascoded differential pair, and each side of the buffer drives a four-cell trans-directional (TRD) coupled-line hybrid. Hybrid A on LO+ gives 0 and 90 degrees, hybrid B on LO- gives 180 and 270 degrees, so the quadrature is set by passive hybrids and not by a coupled oscillator. A 3-bit capacitor bank on every Cs of each hybrid trims the residual phase error. The channel runs from 2.5 V and draws its bias from one 100 uA reference current. The LO buffer has bias levels of its own (base, cascode and a tail level from a second beta helper), so its 2xLO ripple stays off the bias of the LNA and the mixers, and every tail current source keeps at least 0.2 V of Vce at the lowest point of the LO cycle.
 
-The LO buffer's hard-switched pair puts out a square-wave current, so each output carries series traps at 60, 90 and 150 GHz. Without them its second harmonic reaches the quad bases as common mode and its third and fifth reach the hybrids' near-end (loq) ports at two to three times the far-end level, and each moves the Q quads' zero crossings against the I quads'. Each hybrid's isolated port is terminated at 122 ohm rather than 50 ohm. The coils' loss makes the quadrature follow the electrical length, which the MIM corner sets, and the reflected through wave opposes that, so the LO quadrature at the quads moves by about 1 deg over the passive corners instead of 3.5 deg. The I and Q mixer cores are drawn together as one common-centroid array from the kit's npn13G2 and rppd cells, and every bench simulates their extraction. Each transconductor is eight Nx=1 units and each tail ten, because the kit draws one mismatch per device instance whatever its size.
+The LO buffer's hard-switched pair puts out a square-wave current, so each output carries series traps at 60, 90 and 150 GHz. Without them its second harmonic reaches the quad bases as common mode and its third and fifth reach the hybrids' near-end (loq) ports at two to three times the far-end level, and each moves the Q quads' zero crossings against the I quads'. Each hybrid's isolated port is terminated at 122 ohm rather than 50 ohm. The coils' loss makes the quadrature follow the electrical length, which the MIM corner sets, and the reflected through wave opposes that, so the LO quadrature at the quads moves by about 1 deg over the passive corners instead of 3.5 deg. The hybrid's coils and fixed Cs sit 5 % below the coupler's design values, which puts the peak of its I/Q split near the slow MIM corner. The MIM corner then opposes the output terminations' rppd corner instead of adding to it, and the Q level at the quads stays within -0.20 to +0.12 dB of the I level at code 4 over the four corners, so the mixer cores, which turn split into IF phase at 3 to 6 deg/dB, add at most 0.5 deg of their own. The I and Q mixer cores are drawn together as one common-centroid array from the kit's npn13G2 and rppd cells, and every bench simulates their extraction. Each transconductor is eight Nx=1 units and each tail ten, because the kit draws one mismatch per device instance whatever its size.
 
 ```
  rfp,rfn ──► lna ──────────────┬──────────────► iq_mixer (I core) ──► ifip,ifin
@@ -14,34 +14,32 @@ The LO buffer's hard-switched pair puts out a square-wave current, so each outpu
  trim_a[2:0] ──► hybrid A bank      trim_b[2:0] ──► hybrid B bank
 ```
 
-The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits and those of cells 2 and 4 take their complements. The total Cs stays constant, so each code step moves the quadrature by about 1.2 degrees with little change of the split. The banks are mirrored, with the end cells' banks at 0.54 of the inner cells' and the MSB switches widest, because the on switches' loss moves the split when they are hot. Switching all cells alike then hardly moves the quadrature.
+The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits and those of cells 2 and 4 take their complements. The total Cs stays constant, so each code step moves the quadrature by about 1.1 degrees with little change of the split. The end cells' banks are 0.54 of the inner cells' and the MSB switches widest, because the on switches' loss moves the split when they are hot. Cells 3 and 4 carry the same few fF less in every bit than cells 2 and 1, which keeps the total Cs and holds the split over the code flat at the fast corners.
 
 ## Results
 
-The figures at code 4 come from the channel bench on commit 110134b (`signoff sim signoff/nereid.toml channel --corner CORNER --samples 0`, run outside CI; the clean-clone CI run of the same commit read the same tt figures within 0.01 deg and 0.01 dB). "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics.
+The figures at code 4 come from the channel bench in run I, the whole CI on a clean clone of commit 00cc121 (`.ci/run` with an empty HOME, 1371 s on 8 cores, SIGNOFF PASS for both configurations). "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics.
 
 At the reset code 4 on both hybrids:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Quadrature, Q lag behind I | 90.02 deg | 89.39 deg | 88.33 deg | 90.04 deg | 45 to 135 deg | layout |
-| LO quadrature at the quad bases, Q lead over I at 30 GHz | 89.70 deg | 90.56 deg | 89.79 deg | 88.86 deg | | layout |
-| Cores' own offset, IF less LO quadrature | +0.32 deg | -1.17 deg | -1.46 deg | +1.18 deg | +/-1 deg (project row, open) | layout |
-| Conversion gain, I / Q | 27.24 / 27.23 dB | 22.50 / 22.42 dB | 28.63 / 28.54 dB | 30.90 / 30.95 dB | at least 14 dB | layout |
-| I/Q amplitude imbalance | 0.01 dB | 0.08 dB | 0.09 dB | 0.05 dB | reported only before trim | layout |
-| LO fundamental at the I / Q quads | 0.297 / 0.299 V | 0.301 / 0.283 V | 0.304 / 0.288 V | 0.281 / 0.291 V | | layout |
-| 60 GHz common mode, buffer outputs / I quads / Q quads | 2.9 / 5.1 / 4.5 mV | 8.9 / 9.6 / 14.3 mV | 9.3 / 10.1 / 14.4 mV | 4.0 / 5.9 / 6.2 mV | | layout |
-| Largest forward base-collector voltage, buffer pair and quads | 0.199 V | 0.111 V | 0.345 V | 0.180 V | at most 0.4 V (project row) | layout |
-| Least tail Vce over the LO cycle, LNA, buffer and mixers | 0.334 V | 0.205 V | 0.222 V | 0.382 V | at least 0.2 V (project row) | layout |
-| LO buffer tail current | 11.93 mA | 11.90 mA | 11.75 mA | 11.96 mA | 11.4 to 12.6 mA (project row) | layout |
-| Supply power | 65.3 mW | 61.4 mW | 60.6 mW | 69.3 mW | at most 82 mW at tt | layout |
-| Peak Vce, devices whose base cannot sink | 1.20 V | 1.27 V | 1.14 V | 1.20 V | at most 1.4 V (project row) | layout |
+| Quadrature, Q lag behind I | 90.10 deg | 90.32 deg | 89.47 deg | 88.32 deg | 45 to 135 deg | layout |
+| LO quadrature at the quad bases, Q lead over I at 30 GHz | 89.62 deg | 90.62 deg | 89.77 deg | 88.43 deg | | layout |
+| Cores' own offset, IF less LO quadrature | +0.48 deg | -0.29 deg | -0.30 deg | -0.11 deg | +/-1 deg (project row) | layout |
+| Conversion gain, I / Q | 27.24 / 27.23 dB | 22.43 / 22.40 dB | 28.56 / 28.53 dB | 30.90 / 30.94 dB | at least 14 dB | layout |
+| I/Q amplitude imbalance | 0.00 dB | 0.02 dB | 0.04 dB | 0.04 dB | reported only before trim | layout |
+| LO fundamental at the I / Q quads | 0.297 / 0.300 V | 0.294 / 0.287 V | 0.297 / 0.292 V | 0.286 / 0.290 V | | layout |
+| 60 GHz common mode, buffer outputs / I quads / Q quads | 2.7 / 2.8 / 2.4 mV | 9.3 / 9.7 / 13.2 mV | 9.4 / 9.6 / 12.6 mV | 3.8 / 3.2 / 3.5 mV | | layout |
+| Largest forward base-collector voltage, buffer pair and quads | 0.189 V | 0.099 V | 0.336 V | 0.170 V | at most 0.4 V (project row) | layout |
+| Least tail Vce over the LO cycle, LNA, buffer and mixers | 0.334 V | 0.225 V | 0.235 V | 0.382 V | at least 0.2 V (project row) | layout |
+| LO buffer tail current | 11.90 mA | 11.87 mA | 11.73 mA | 11.94 mA | 11.4 to 12.6 mA (project row) | layout |
+| Supply power | 65.2 mW | 61.3 mW | 60.6 mW | 69.2 mW | at most 82 mW at tt | layout |
+| Peak Vce, devices whose base cannot sink | 1.21 V | 1.28 V | 1.15 V | 1.21 V | at most 1.4 V (project row) | layout |
 
-Code 4 now reads within 0.03 deg of 90 deg at tt, and the IF quadrature at code 4 stays within 1.7 deg of tt at the four corners. The traps took the 60 GHz common mode at the buffer outputs from 43 to 53 mV down to 3 to 9 mV (`records/traps/run.sh`). The cores' offset still misses its +/-1 deg at ss_hot, ss_cold and ff_cold, because the cores turn the hybrids' I/Q split (Q below I by 0.5 dB at the slow corners) into IF phase; it is listed in `signoff/pending` with the trade that keeps it there.
+Code 4 reads within 0.11 deg of 90 deg at tt, and the IF quadrature at code 4 stays within 1.8 deg of tt at the four corners. The traps took the 60 GHz common mode at the buffer outputs from 43 to 53 mV down to 3 to 9 mV (`records/traps/run.sh`), and the hybrid's split, now held against the MIM corner, keeps the cores' own offset within 0.5 deg. After trim, run I reads at most 0.59 deg of phase error at the corners (ff_cold) and 1.56 deg in the worst of the 10 mismatch samples at tt, with at most 0.19 dB of imbalance, and the mixer's LO slope between 0.2 and 0.28 V at the quad pins reads 0.2242 dB/dB at ss_hot against 0.25. `doc/datasheet.md` holds every row of run I.
 
-The LO slope of the mixer, now taken at exactly 0.2 and 0.28 V at the quad pins, reads 0.2255 dB/dB at ss_hot and 0.2259 dB/dB with slow HBTs and fast passives at 125 C, against 0.25 dB/dB (`mixer_lo` on the netlist before the bias change of this commit), and 0.2239 dB/dB at ss_hot on commit 052b8af (`signoff sim signoff/nereid.toml mixer_lo --corner ss_hot --samples 0`).
-
-Outside CI, `make room` and the crossing runs on commit 110134b find 90 deg inside codes (0, 0) to (7, 7) at every corner and crossing with at least 2.26 deg to spare at each end, and the LO buffer current within 11.75 to 11.97 mA everywhere that was run (`doc/crossings.md`). The figures after trim and the model's figures come from the CI run of each submission (`make datasheet` writes them into `doc/datasheet.md`); they were not rerun for this page.
+Outside CI, the crossing runs and `make room` on the same netlist (`doc/crossings.md`) find the cores' offset within 0.25 deg at three crossings and -1.00 deg with fast HBTs and slow passives at -40 C, where the IF quadrature at code 4 reads 3.18 deg below tt (listed in `signoff/pending`). 90 deg lies inside codes (0, 0) to (7, 7) at every corner and crossing with at least 1.62 deg to spare at each end, and the LO buffer carries 11.73 to 12.09 mA everywhere that was run.
 
 ## Use
 
@@ -87,7 +85,7 @@ Other targets:
 
 ## Bias
 
-The bias tree takes the 100 uA reference into XQref, a cascoded mirror reference whose loop is closed by two beta helpers on iref. One helper drives vtail for the LNA and the mixer tails and the quad base sink, and the other drives vtail_lo for the LO buffer's tails alone, so the buffer's 2xLO ripple stays off every other bias node. 300 fF on iref makes it the loop's dominant pole. Every tail degeneration, and the reference's own, is built from one rppd unit (3 by 3 um) in series or in parallel, so head and sheet resistance scale together. The LNA and mixer tails run at the reference's density, and the buffer's tails, at three times it, take the step from the emitter ratio of their own helper. The base and cascode levels are resistor and diode branches from vcc.
+The bias tree takes the 100 uA reference into XQref, a cascoded mirror reference whose loop is closed by two beta helpers on iref. One helper drives vtail for the LNA and the mixer tails and the quad base sink, and the other drives vtail_lo for the LO buffer's tails alone, so the buffer's 2xLO ripple stays off every other bias node. 300 fF on iref makes it the loop's dominant pole. Every tail degeneration, and the reference's own, is built from one rppd unit (3 by 3 um), in series or as one resistor several units wide at the unit's length, so head and sheet resistance scale together. The LNA and mixer tails run at the reference's density, and the buffer's tails, at three times it, take the step from the emitter ratio of their own helper. The base and cascode levels are resistor and diode branches from vcc.
 
 | Level | At tt | Feeds |
 |---|---|---|
@@ -105,7 +103,7 @@ The levels come from the `bias_step` bench at tt before its step (`signoff sim s
 
 The code is chosen for each process corner at 2.5 V and 27 C without mismatch, then held at the corner's own supply and temperature and in every mismatch sample. The search measures A = B = 0 and A = B = 7, interpolates the half step (a pair with A and B one code apart) nearest the zero of the quadrature error, and measures it. The crossing of the three measured points then picks the pair, so the half step follows the sign of the residual even on a bowed code curve. That is at most three search runs and one held run at the corner's conditions, whose phase error and imbalance are the trim bench's figures.
 
-The search runs only rank the codes, so they are short: RF at 30.5 GHz gives a 500 MHz IF, whose two cycles are recorded after 1 ns of settling, at a 1 ps step, and the two end codes run side by side. The LO quadrature does not depend on the IF. On one netlist at tt the short runs read within 0.05 deg of the full 100 MHz record at the same step, for a quarter of its CPU time (see the design failures). The held run is the channel bench itself, with its 100 MHz IF, 20 ns record and 0.2 ps step.
+The search runs only rank the codes, so they are short: RF at 30.5 GHz gives a 500 MHz IF, whose two cycles are recorded after 1 ns of settling, at a 1 ps step, and the two end codes run side by side. The LO quadrature does not depend on the IF. On one netlist at tt the short runs read within 0.05 deg of the full 100 MHz record at the same step, for a quarter of its CPU time (see the design failures). The held run is the channel bench itself, with its 100 MHz IF, 20 ns record and 0.4 ps step.
 
 ## Model
 
@@ -120,13 +118,13 @@ The search runs only rank the codes, so they are short: RF at 30.5 GHz gives a 5
 | Block run | Deck | Analysis | Gives |
 |---|---|---|---|
 | Hybrids | `benches/model_hybrid.sp` | AC at 30 GHz, buffer, both hybrids and the mixer as loads, each hybrid stepped through codes 0 to 7 | h for both hybrids at every code |
-| LO path | `benches/model_lo.sp` | transient, buffer, both hybrids at code 4, the mixer and the LNA, RF at 30.5 GHz, 5 ns at a 0.2 ps step | U+ and U-, the cores' offset, the gains at code 4 |
+| LO path | `benches/model_lo.sp` | transient, buffer, both hybrids at code 4, the mixer and the LNA, RF at 30.5 GHz, 5 ns at a 0.4 ps step | U+ and U-, the cores' offset, the gains at code 4 |
 | Mixer | `benches/model_mixer.sp` | transient of the mixer alone at 0.3 and 0.4 V of LO | the gain's slope against LO level for each core |
 | Front end | `benches/model_rf.sp` | `.noise` at 30 GHz and 100 MHz, AC | LNA noise figure and gain, mixer IF noise, IF load at 100 and 500 MHz |
 
 The model follows the production procedure. For each process corner it chooses the pair from the hybrid and LO path runs at 2.5 V and 27 C without mismatch, among the same half steps as the transistor search, and then evaluates that pair with the corner's own runs. The trim bench runs the hybrid and LO path blocks under the held run's own header beside it and prints `model_error_deg`, the absolute difference of the model's and the transistors' signed quadrature at the transistors' chosen pair. It leaves the model out of a mismatch sample, because each deck draws the kit's mismatch in its own instance order, so the model's blocks would hold a different sample from the channel's. In run D (commit 0b3f0ee), before this was done, the model missed the samples' quadrature by 0.02 to 1.12 deg, against 0.01 to 0.31 deg at the corners.
 
-The cores add their own quadrature offset to the LO quadrature at the quads, -5.1 deg at ss_hot to +1.7 deg at ff_cold at code 4. `records/offset/run.sh` takes it apart by replaying each corner's pin waveforms on ideal sources: most of it is the LO buffer's second harmonic, which both hybrids pass to the quad bases as common mode, more at the near-end (loq) ports, and the rest comes from the odd harmonics, the I/Q level difference (3.5 to 5.9 deg/dB) and a coupling of the LO quadrature error through the transconductor bases that the two cores share. It depends on the LO drive, not on the cores' own corner, and it moves with the trim code by up to 2.5 deg between codes 0 and 7. The LO path run is therefore the whole channel at code 4 with a short record, and the model's own part is the code dependence of the hybrids, the gain slope, the image rejection and the noise (see the design failures). Holding the code-4 offset at every code is the model's largest approximation away from code 4.
+The cores add their own quadrature offset to the LO quadrature at the quads. With the split bias and before the harmonic traps it read -5.1 deg at ss_hot to +1.7 deg at ff_cold at code 4, and in run I it reads -0.30 to +0.48 deg. `records/offset/run.sh` takes it apart by replaying each corner's pin waveforms on ideal sources: most of it is the LO buffer's second harmonic, which both hybrids pass to the quad bases as common mode, more at the near-end (loq) ports, and the rest comes from the odd harmonics, the I/Q level difference (3.5 to 5.9 deg/dB) and a coupling of the LO quadrature error through the transconductor bases that the two cores share. It depends on the LO drive, not on the cores' own corner, and it moves with the trim code by up to 2.5 deg between codes 0 and 7. The LO path run is therefore the whole channel at code 4 with a short record, and the model's own part is the code dependence of the hybrids, the gain slope, the image rejection and the noise (see the design failures). Holding the code-4 offset at every code is the model's largest approximation away from code 4.
 
 ## Trim register
 
@@ -148,15 +146,15 @@ The testbench `tb/trim_reg_tb.sv` checks the register against a reference model 
 
 - The channel transient runs 1 ns of settling and a 20 ns record, which holds exactly two IF cycles. The trim bits are static levels through 1 kohm, as the register holds them, so the operating point already has the banks in their final state. The phase meter resamples each IF output onto a fine uniform grid, applies a Hann window over whole IF cycles and takes phase and amplitude from the 100 MHz bin. A record that is not whole cycles, shorter than two, or garbled is refused. The LO level at the quads is the 30 GHz fundamental from the same meter.
 - `reltol=1e-4` is needed for the quadrature. At the default `reltol=1e-3` the channel read 90.59 deg at tt where `reltol=1e-4` and `1e-5` read 89.53 and 89.41 deg (an earlier netlist).
-- The channel bench holds the largest time step at 0.2 ps. `records/step/run.sh 0.125p tt ss_hot` reads the quadrature within 0.02 deg and the gains within 0.01 dB of it at tt and ss_hot, and `records/step/run.sh 1p tt ss_hot` reads 0.11 and 0.17 deg lower.
+- The channel bench holds the largest time step at 0.4 ps. `records/step/run.sh 0.125p tt ss_hot` reads the quadrature within 0.02 deg and the gains within 0.01 dB of it at tt and ss_hot, and an earlier netlist at 1 ps read 0.11 and 0.17 deg lower.
 - Every coil is a lumped model with Q 12 at 30 GHz, since the kit has no inductor model. Every bare R element in `spice/` is such a coil's loss, which `make crossings` scales for its coil Q runs.
 - The mixer cores' LO, RF, IF and emitter nets are extracted, with capacitance only. Outside the core the schematics keep estimated wire loads (20 um of LO route from each hybrid port to the core's edge).
 
 ## Run time
 
-One channel run with the extracted cores took 290 s of user CPU at tt at its 0.2 ps step with the split bias (`/usr/bin/time` around `signoff sim signoff/nereid.toml channel --corner tt -j 1`, at a load of about 13 on the 8-core machine), where the netlist with the shared bias took 431 s. The device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve. That is about three times the plan's 90 s, which is listed as open.
+One channel run with the extracted cores takes 236 s of user CPU at tt at its 0.4 ps step, and the trim bench 480 s (`make cputime CPU_CORNERS=tt` on commit b7ea989, with two other runs on the 8-core machine). The device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve. That is still well over the plan's 90 s, which is listed as open. The traps and the unit tails had taken one channel run to 378 s at the 0.2 ps step, and the landed CI of commit c88deba to 5091 s. Tail degenerations as one rppd several units wide, ten Nx=3 mixer tail units in place of thirty Nx=1, and the 0.4 ps step brought it back (see the design failures).
 
-The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.2 ps step, beside the model's hybrid and LO path blocks. The model bench runs six blocks side by side, the bias step bench takes about 25 s a corner, and the trim register's flow takes about a minute. Run F, the whole CI on a clean clone, took 1217 s on 8 cores against the 30 minute aim (run E on commit 7ea6d76 took 1160 s). It has not been timed on a 2-core machine, where we would expect well over an hour.
+The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.4 ps step, beside the model's hybrid and LO path blocks. The model bench runs six blocks side by side, the bias step bench takes about 25 s a corner, and the trim register's flow takes about a minute. Run I, the whole CI on a clean clone of commit 00cc121, took 1371 s on 8 cores against the 30 minute aim. It has not been timed on a 2-core machine, where we would expect well over an hour.
 
 ## Mixer core layout
 

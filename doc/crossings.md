@@ -13,6 +13,38 @@ The sign-off corners pair slow devices with low supply and fast devices with hig
 
 The coil Q cases run a copy of `spice/` in which every coil's series loss is scaled by 12/Q.
 
+## Hybrid split held against the MIM corner
+
+Run on the netlist of commit e7bcedb, where the hybrid's coils and fixed Cs are 5 % smaller and the banks of cells 3 and 4 are cut alike (the LO path spread section of the design failures). The crossings' channel rows come from `signoff sim crossings/nereid_crossings.toml channel --corner CASE --samples 0`, the room from `make room JOBS=3`, and the hybrid rows from `records/passives/run.sh candidates` (the `drawn` candidate). The sign-off corners' channel rows come from the channel bench on the same netlist (`signoff sim signoff/nereid.toml channel --corner CORNER --samples 0`). The trim bench, `mixer_lo`, the LNA benches and `bias_step` were not run at the crossings on this netlist, and the coil Q cases have no channel row.
+
+| Case | Quadrature at code 4 | LO quadrature at the quads | Cores' offset | Gain I / Q at code 4 | LO at the I / Q quads | Forward Vbc, buffer pair | Least tail Vce | Buffer current | Peak Vce | Supply power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 90.10 deg | 89.62 deg | +0.48 deg | 27.24 / 27.23 dB | 0.297 / 0.300 V | 0.189 V | 0.334 V | 11.90 mA | 1.21 V | 65.2 mW |
+| ss_hot | 90.32 deg | 90.62 deg | -0.29 deg | 22.43 / 22.40 dB | 0.294 / 0.287 V | 0.099 V | 0.225 V | 11.87 mA | 1.28 V | 61.3 mW |
+| ss_cold | 89.47 deg | 89.77 deg | -0.30 deg | 28.56 / 28.53 dB | 0.297 / 0.292 V | 0.336 V | 0.235 V | 11.73 mA | 1.15 V | 60.6 mW |
+| ff_cold | 88.32 deg | 88.43 deg | -0.11 deg | 30.90 / 30.94 dB | 0.286 / 0.290 V | 0.170 V | 0.382 V | 11.94 mA | 1.21 V | 69.2 mW |
+| `ss_cold_high` | 89.48 deg | 89.63 deg | -0.15 deg | 28.74 / 28.71 dB | 0.295 / 0.292 V | 0.229 V | 0.337 V | 11.75 mA | 1.26 V | 67.8 mW |
+| `ff_hot_low` | 89.13 deg | 89.10 deg | +0.03 deg | 24.43 / 24.44 dB | 0.286 / 0.287 V | 0.125 V | 0.345 V | 12.09 mA | 1.17 V | 62.9 mW |
+| `hbt_wcs_passive_bcs` | 90.26 deg | 90.50 deg | -0.24 deg | 20.00 / 20.00 dB | 0.281 / 0.280 V | 0.100 V | 0.281 V | 11.87 mA | 1.25 V | 62.1 mW |
+| `hbt_bcs_passive_wcs` | 86.92 deg | 87.92 deg | -1.00 deg | 33.24 / 33.18 dB | 0.300 / 0.297 V | 0.187 V | 0.351 V | 11.94 mA | 1.22 V | 68.4 mW |
+
+| Case | Quadrature, codes (0, 0) / (7, 7) | Room below / above 90 deg | Hybrid quadrature, codes 0 / 4 / 7 | Step ratio | Split change | Split at code 4 |
+|---|---|---|---|---|---|---|
+| tt | 85.02 / 93.96 deg | 4.98 / 3.96 deg | 85.9 / 90.3 / 93.3 deg | 1.13 | 0.10 dB | +0.21 dB |
+| ss_hot | 85.54 / 93.82 deg | 4.47 / 3.82 deg | 85.8 / 91.1 / 94.7 deg | 1.14 | 0.06 dB | -0.06 dB |
+| ss_cold | 83.61 / 93.73 deg | 6.39 / 3.73 deg | 85.1 / 90.4 / 94.0 deg | 1.14 | 0.02 dB | +0.01 dB |
+| ff_cold | 84.16 / 91.62 deg | 5.85 / 1.62 deg | 85.5 / 89.1 / 91.7 deg | 1.11 | 0.16 dB | +0.20 dB |
+| `ss_cold_high` | 83.59 / 93.81 deg | 6.41 / 3.81 deg | 84.9 / 90.3 / 94.0 deg | 1.13 | 0.05 dB | +0.04 dB |
+| `ff_hot_low` | 85.31 / 92.09 deg | 4.69 / 2.09 deg | 86.0 / 89.6 / 92.1 deg | 1.12 | 0.10 dB | +0.09 dB |
+| `hbt_wcs_passive_bcs` | 86.64 / 93.03 deg | 3.36 / 3.03 deg | 87.2 / 90.9 / 93.4 deg | 1.12 | 0.11 dB | +0.05 dB |
+| `hbt_bcs_passive_wcs` | 79.99 / 91.99 deg | 10.01 / 1.99 deg | 83.6 / 88.9 / 92.5 deg | 1.14 | 0.05 dB | +0.06 dB |
+| coil Q 9 at ss_hot | 85.08 / 93.54 deg | 4.92 / 3.54 deg | 86.3 / 91.3 / 94.8 deg | 1.16 | 0.18 dB | -0.26 dB |
+| coil Q 17 at ff_cold | 85.62 / 93.13 deg | 4.38 / 3.13 deg | 86.4 / 90.0 / 92.6 deg | 1.11 | 0.23 dB | +0.30 dB |
+
+The cores' offset now lies within +/-0.5 deg at the sign-off corners and three crossings, and reads -1.00 deg with fast HBTs and slow passives at -40 C, where the Q quads' LO is 0.09 dB below the I quads' and the fast, cold cores turn split into phase fastest. The IF quadrature at code 4 lies within +0.22/-1.78 deg of tt at the corners and three crossings, and 3.18 deg below tt at that crossing (listed in `signoff/pending`), against 4.2 deg before. With Q 9 coils at ss_hot the bank's split change reads 0.18 dB, under the project's 0.25 dB, so that row left the pending list.
+
+The split fix costs trim span, 7.44 deg at tt in hybrid_ac against 8.94 deg before, most of it at the top of the range. 90 deg lies inside codes (0, 0) to (7, 7) in every case, with at least 1.62 deg to spare (above it, at ff_cold), against the 1.5 deg that twice the mismatch sigma at ss_hot asks. The least room below 90 deg is 3.36 deg, so the range sits about 1 deg low for a calibration; moving the curve up by about 1 deg with the fixed Cs of cells 2 and 3 would balance the two ends, but would take code 4 at tt to about 91 deg, so it was not done.
+
 ## Harmonic traps, high isolation termination and code 4 centred
 
 Run on commit 110134b, where the LO buffer traps its second, third and fifth harmonics, each hybrid's isolated port is terminated at 122 ohm and code 4 is centred at tt. Each crossing ran in a process of its own, `BENCHES="hybrid_ac lna_sp lna_noise bias_step calibration_room channel" CASES=CASE crossings/run.sh 2` (the Q 9 case without the LNA benches, the Q 17 case with `calibration_room` and `channel` only), and `make room` covered the sign-off corners (`BENCHES=calibration_room CASES="tt ss_hot ss_cold ff_cold" crossings/run.sh 1`). The trim bench and `mixer_lo` were not run at the crossings on this commit, because the machine's time went to the runs below and to CI; their figures at the crossings are those of the earlier sections.

@@ -24,48 +24,47 @@ Every figure below is read from the sign-off runs listed under Sign-off runs. A 
 
 | Row | Description | tt | ss_hot | ss_cold | ff_cold | Worst | Limit | Result | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `function_tt` | Lag of the Q output behind the I output at 100 MHz, whole channel at the reset trim code, typical (deg) | 91.91 |  |  |  | 91.91 at tt | 45 to 135 deg | met | extracted layout (`channel.quadrature_deg`) | nereid |
-| `function` | Lag of the Q output behind the I output at 100 MHz, whole channel at the reset trim code (deg) | 91.91 | 90.96 | 91.47 | 90.75 | 91.91 at tt | 45 to 135 deg | met | extracted layout (`channel.quadrature_deg`) | nereid |
-| `conversion_gain_i` | Conversion gain, RF to the I output at 100 MHz, extracted mixer cores (dB) | 27.61 | 22.48 | 29.24 | 31.34 | 22.48 at ss_hot | at least 14 dB | met | extracted layout (`channel.gain_i_db`) | nereid |
-| `conversion_gain_q` | Conversion gain, RF to the Q output at 100 MHz, extracted mixer cores (dB) | 27.63 | 22.43 | 29.14 | 31.39 | 22.43 at ss_hot | at least 14 dB | met | extracted layout (`channel.gain_q_db`) | nereid |
-| `phase_error` | Quadrature phase error after trim, transistors (deg) | 0.3297 | 0.6429 | 0.0336 | 0.0953 | 0.6429 at ss_hot | at most 3 deg | met | extracted layout (`trim.phase_error_deg`) | nereid |
-| `phase_error_mismatch` | Quadrature phase error after trim, transistors, mismatch run, 10 mismatch samples (deg) | 1.179 (worst of 10) |  |  |  | 1.179 at tt sample 3 | at most 3 deg | met | extracted layout (`trim.phase_error_deg`) | nereid |
-| `amplitude_imbalance` | I/Q amplitude imbalance after trim, transistors (dB) | 0.0457 | 0.034 | 0.0777 | 0.0992 | 0.0992 at ff_cold | at most 1 dB | met | extracted layout (`trim.imbalance_db`) | nereid |
-| `amplitude_imbalance_mismatch` | I/Q amplitude imbalance after trim, transistors, mismatch run, 10 mismatch samples (dB) | 0.1072 (worst of 10) |  |  |  | 0.1072 at tt sample 8 | at most 1 dB | met | extracted layout (`trim.imbalance_db`) | nereid |
-| `phase_error_before_trim` | Quadrature phase error at the reset trim code, reported only (deg) | 1.915 | 0.9632 | 1.474 | 0.7534 |  | reported only (stretch) | reported (stretch) | extracted layout (`channel.phase_error_deg`) | nereid |
-| `phase_error_stretch` | Quadrature phase error after trim, transistors, typical (stretch) (deg) | 0.3297 |  |  |  | 0.3297 at tt | at most 1.5 deg (stretch) | met (stretch) | extracted layout (`trim.phase_error_deg`) | nereid |
-| `noise_figure` | LNA noise figure at 30 GHz from .noise, schematic (dB) | 2.704 | 4.221 | 2.451 | 1.813 | 4.221 at ss_hot | at most 6 dB | met | schematic (`lna_noise.nf_db`) | nereid |
-| `input_match` | Differential input S11 at 30 GHz referred to 100 ohm, from .sp, schematic (dB) | -42.5 | -17.01 | -25.48 | -16 | -16 at ff_cold | at most -10 dB | met | schematic (`lna_sp.s11_db`) | nereid |
+| `function_tt` | Lag of the Q output behind the I output at 100 MHz, whole channel at the reset trim code, typical (deg) | 90.1 |  |  |  | 90.1 at tt | 45 to 135 deg | met | extracted layout (`channel.quadrature_deg`) | nereid |
+| `function` | Lag of the Q output behind the I output at 100 MHz, whole channel at the reset trim code (deg) | 90.1 | 90.32 | 89.47 | 88.32 | 88.32 at ff_cold | 45 to 135 deg | met | extracted layout (`channel.quadrature_deg`) | nereid |
+| `conversion_gain_i` | Conversion gain, RF to the I output at 100 MHz, extracted mixer cores (dB) | 27.24 | 22.43 | 28.56 | 30.9 | 22.43 at ss_hot | at least 14 dB | met | extracted layout (`channel.gain_i_db`) | nereid |
+| `conversion_gain_q` | Conversion gain, RF to the Q output at 100 MHz, extracted mixer cores (dB) | 27.23 | 22.4 | 28.53 | 30.94 | 22.4 at ss_hot | at least 14 dB | met | extracted layout (`channel.gain_q_db`) | nereid |
+| `phase_error` | Quadrature phase error after trim, transistors (deg) | 0.1046 | 0.3239 | 0.5349 | 0.5913 | 0.5913 at ff_cold | at most 3 deg | met | extracted layout (`trim.phase_error_deg`) | nereid |
+| `phase_error_mismatch` | Quadrature phase error after trim, transistors, mismatch run, 10 mismatch samples (deg) | 1.559 (worst of 10) |  |  |  | 1.559 at tt sample 6 | at most 3 deg | met | extracted layout (`trim.phase_error_deg`) | nereid |
+| `amplitude_imbalance` | I/Q amplitude imbalance after trim, transistors (dB) | 0.0018 | 0.0239 | 0.0353 | 0.0337 | 0.0353 at ss_cold | at most 1 dB | met | extracted layout (`trim.imbalance_db`) | nereid |
+| `amplitude_imbalance_mismatch` | I/Q amplitude imbalance after trim, transistors, mismatch run, 10 mismatch samples (dB) | 0.1862 (worst of 10) |  |  |  | 0.1862 at tt sample 8 | at most 1 dB | met | extracted layout (`trim.imbalance_db`) | nereid |
+| `phase_error_before_trim` | Quadrature phase error at the reset trim code, reported only (deg) | 0.1046 | 0.3239 | 0.5349 | 1.682 |  | reported only (stretch) | reported (stretch) | extracted layout (`channel.phase_error_deg`) | nereid |
+| `phase_error_stretch` | Quadrature phase error after trim, transistors, typical (stretch) (deg) | 0.1046 |  |  |  | 0.1046 at tt | at most 1.5 deg (stretch) | met (stretch) | extracted layout (`trim.phase_error_deg`) | nereid |
+| `noise_figure` | LNA noise figure at 30 GHz from .noise, schematic (dB) | 2.713 | 4.246 | 2.466 | 1.814 | 4.246 at ss_hot | at most 6 dB | met | schematic (`lna_noise.nf_db`) | nereid |
+| `input_match` | Differential input S11 at 30 GHz referred to 100 ohm, from .sp, schematic (dB) | -47.42 | -16.92 | -25.49 | -16 | -16 at ff_cold | at most -10 dB | met | schematic (`lna_sp.s11_db`) | nereid |
 | `lna_stability` | Least stability factor mu of the LNA from 1 to 100 GHz, from .sp | 1.166 | 1.166 | 1.167 | 1.166 | 1.166 at ff_cold | at least 1 | met | schematic (`lna_sp.mu_min`) | nereid |
-| `supply_power` | Supply power of the whole channel, both supplies, from a transient (mW) | 64.47 |  |  |  | 64.47 at tt | at most 82 mW | met | extracted layout (`channel.power_mw`) | nereid |
-| `image_rejection` | Image rejection on the model after trim, ideal IF quadrature combiner (dB) | 57.8 | 44.65 | 44.48 | 46.73 | 44.48 at ss_cold | at least 22 dB | met | model (`model.image_rejection_db`) | nereid |
-| `image_rejection_stretch` | Image rejection on the model after trim (stretch) (dB) | 57.8 | 44.65 | 44.48 | 46.73 | 44.48 at ss_cold | at least 30 dB (stretch) | met (stretch) | model (`model.image_rejection_db`) | nereid |
-| `model_agreement` | Model against transistors, phase error after trim (deg) | 0.2795 | 0.0575 | 0.0635 | 0.7736 | 0.7736 at ff_cold | at most 1 deg | met | model against extracted layout (`trim.model_error_deg`) | nereid |
+| `supply_power` | Supply power of the whole channel, both supplies, from a transient (mW) | 65.18 |  |  |  | 65.18 at tt | at most 82 mW | met | extracted layout (`channel.power_mw`) | nereid |
+| `image_rejection` | Image rejection on the model after trim, ideal IF quadrature combiner (dB) | 55.15 | 55.26 | 44.72 | 53.75 | 44.72 at ss_cold | at least 22 dB | met | model (`model.image_rejection_db`) | nereid |
+| `image_rejection_stretch` | Image rejection on the model after trim (stretch) (dB) | 55.15 | 55.26 | 44.72 | 53.75 | 44.72 at ss_cold | at least 30 dB (stretch) | met (stretch) | model (`model.image_rejection_db`) | nereid |
+| `model_agreement` | Model against transistors, phase error after trim (deg) | 0.662 | 0.4735 | 0.62 | 0.5195 | 0.662 at tt | at most 1 deg | met | model against extracted layout (`trim.model_error_deg`) | nereid |
 | `logic_bench` | Failures of the self-checking trim register bench | 0 |  |  |  | 0 at tt | at most 0 | met | RTL simulation (`trim_logic.failures`) | nereid |
 | `logic_reset` | Unknown output bits after reset in Icarus | 0 |  |  |  | 0 at tt | at most 0 | met | RTL simulation (`trim_logic.unknown_after_reset`) | nereid |
 | `logic_setup_slack` | Worst setup slack of the routed trim register, slow and fast (ns) | 15.12 |  |  |  | 15.12 at tt | at least 0 ns | met | routed layout (`trim_flow.setup_slack_ns`) | nereid |
 | `logic_hold_slack` | Worst hold slack of the routed trim register, slow and fast (ns) | 0.1823 |  |  |  | 0.1823 at tt | at least 0 ns | met | routed layout (`trim_flow.hold_slack_ns`) | nereid |
 | `logic_routing` | Violations left by the router and its checker | 0 |  |  |  | 0 at tt | at most 0 | met | routed layout (`trim_flow.route_violations`) | nereid |
-| `vce_headroom` | Largest collector-emitter voltage over the LO cycle of every npn13G2 whose base cannot sink current (V) | 0.9567 | 1.006 | 1.036 | 1.027 | 1.036 at ss_cold | at most 1.4 V | met | extracted layout (`channel.vce_peak_v`) | nereid |
-| `tail_headroom` | Least collector-emitter voltage over the LO cycle of every tail current source, LNA, LO buffer and both mixers (V) | 0.3133 | 0.2445 | 0.2292 | 0.3597 | 0.2292 at ss_cold | at least 0.2 V | met | extracted layout (`channel.tail_vce_min_v`) | nereid |
-| `buffer_current` | LO buffer tail current averaged over the record, its 12 mA design value within 5 % (mA) | 11.89 | 11.82 | 12.34 | 11.89 | 12.34 at ss_cold | 11.4 to 12.6 mA | met | extracted layout (`channel.buffer_current_ma`) | nereid |
-| `tail_bias_ripple` | Peak 60 GHz ripple on the mixer tails' bias node vtail (mV) | 0.0654 | 0.1153 | 0.046 | 0.1063 | 0.1153 at ss_hot | at most 1 mV | met | extracted layout (`channel.tail_bias_ripple_mv`) | nereid |
-| `bias_loop_overshoot` | Largest overshoot of iref, vtail, vtail_lo and vquad after a 5 % step of the reference, whole channel as load (about 45 deg of phase margin) (%) | 0.6569 | 0.6892 | 0.5754 | 0.7673 | 0.7673 at ff_cold | at most 25 % | met | bench (`bias_step.overshoot_pct`) | nereid |
-| `bias_settling` | Slowest settling of iref, vtail, vtail_lo and vquad to 2 % after a 5 % step of the reference (ns) | 25.4 | 31.13 | 30.07 | 20.81 | 31.13 at ss_hot | at most 40 ns | met | bench (`bias_step.settle_ns`) | nereid |
-| `lo_port_load_match` | Difference of the loads on the loi and loq ports, quad inputs and routes, at code 4 (fF) | 0.072 | 0.073 | 0.073 | 0.072 | 0.073 at ss_hot | at most 1 fF | met | schematic (`hybrid_ac.port_load_diff_ff`) | nereid |
-| `trim_step_evenness` | Largest over smallest quadrature step of the trim code, codes 0 to 7 | 1.088 | 1.16 | 1.143 | 1.062 | 1.16 at ss_hot | at most 1.2 | met | schematic (`hybrid_ac.step_ratio`) | nereid |
-| `trim_split_change` | Change of the hybrid's split over the trim codes 0 to 7 (dB) | 0.09 | 0.167 | 0.129 | 0.19 | 0.19 at ff_cold | at most 0.25 dB | met | schematic (`hybrid_ac.split_change_db`) | nereid |
-| `mixer_lo_slope` | Slope of the mixer's IF gain against LO amplitude between 0.2 and 0.28 V peak differential (dB/dB) | 0.1035 | 0.2675 | 0.0823 | 0.0047 | 0.2675 at ss_hot | at most 0.25 dB/dB | missed at ss_hot, open | extracted layout (`mixer_lo.lo_slope_db_per_db`) | nereid |
-
-Rows not met or not run:
-
-- `mixer_lo_slope` (missed at ss_hot, open): mixer_lo on the extracted mixer cores reads 0.268 dB/dB at ss_hot between 0.2 and 0.28 V of LO against 0.25 (0.104 at tt), and 0.268 at the crossing of slow HBTs with fast passives at 125 C and 2.375 V; three recorded attempts (quad size, then the emitter routes drawn twice) brought it from 0.297 to 0.266 before the bias was split, and even with no emitter wiring at all the extracted core read 0.217; a scratch run with four transconductor units a side in place of eight read 0.234 at 1.35 dB less gain, which needs the array redrawn; between 0.32 and 0.4 V, where the channel drives the quads, it reads 0.183
+| `vce_headroom` | Largest collector-emitter voltage over the LO cycle of every npn13G2 whose base cannot sink current (V) | 1.213 | 1.284 | 1.149 | 1.212 | 1.284 at ss_hot | at most 1.4 V | met | extracted layout (`channel.vce_peak_v`) | nereid |
+| `tail_headroom` | Least collector-emitter voltage over the LO cycle of every tail current source, LNA, LO buffer and both mixers (V) | 0.3342 | 0.2248 | 0.2354 | 0.382 | 0.2248 at ss_hot | at least 0.2 V | met | extracted layout (`channel.tail_vce_min_v`) | nereid |
+| `junction_forward` | Largest forward base-collector voltage over the LO cycle of the LO buffer pair and of every quad (V) | 0.189 | 0.09864 | 0.3358 | 0.1699 | 0.3358 at ss_cold | at most 0.4 V | met | extracted layout (`channel.vbc_forward_v`) | nereid |
+| `core_offset` | The cores' own quadrature offset at code 4, IF quadrature less the LO quadrature at the quad bases (deg) | 0.4814 | -0.2914 | -0.3017 | -0.1101 | 0.4814 at tt | -1 to 1 deg | met | extracted layout (`channel.core_offset_deg`) | nereid |
+| `buffer_current` | LO buffer tail current averaged over the record, its 12 mA design value within 5 % (mA) | 11.9 | 11.87 | 11.73 | 11.94 | 11.73 at ss_cold | 11.4 to 12.6 mA | met | extracted layout (`channel.buffer_current_ma`) | nereid |
+| `tail_bias_ripple` | Peak 60 GHz ripple on the mixer tails' bias node vtail (mV) | 0.0326 | 0.0194 | 0.0349 | 0.0605 | 0.0605 at ff_cold | at most 1 mV | met | extracted layout (`channel.tail_bias_ripple_mv`) | nereid |
+| `bias_loop_overshoot` | Largest overshoot of iref, vtail, vtail_lo and vquad after a 5 % step of the reference, whole channel as load (about 45 deg of phase margin) (%) | 1.71 | 1.685 | 0.4491 | 1.402 | 1.71 at tt | at most 25 % | met | bench (`bias_step.overshoot_pct`) | nereid |
+| `bias_loop_settling` | Slowest settling of the loop nodes iref, vtail and vtail_lo to 2 % after a 5 % step of the reference (ns) | 1.731 | 2.2 | 2.017 | 1.364 | 2.2 at ss_hot | at most 5 ns | met | bench (`bias_step.loop_settle_ns`) | nereid |
+| `bias_settling` | Settling of vquad, outside the loop, to 2 % after a 5 % step of the reference (ns) | 25.24 | 31.22 | 30.24 | 20.33 | 31.22 at ss_hot | at most 40 ns | met | bench (`bias_step.vquad_settle_ns`) | nereid |
+| `lo_port_load_match` | Difference of the loads on the loi and loq ports, quad inputs and routes, at code 4 (fF) | 0.073 | 0.074 | 0.074 | 0.073 | 0.074 at ss_hot | at most 1 fF | met | schematic (`hybrid_ac.port_load_diff_ff`) | nereid |
+| `trim_step_evenness` | Largest over smallest quadrature step of the trim code, codes 0 to 7 | 1.13 | 1.143 | 1.144 | 1.107 | 1.144 at ss_cold | at most 1.2 | met | schematic (`hybrid_ac.step_ratio`) | nereid |
+| `trim_split_change` | Change of the hybrid's split over the trim codes 0 to 7 (dB) | 0.1 | 0.06 | 0.02 | 0.16 | 0.16 at ff_cold | at most 0.25 dB | met | schematic (`hybrid_ac.split_change_db`) | nereid |
+| `mixer_lo_slope` | Slope of the mixer's IF gain against LO amplitude between 0.2 and 0.28 V peak differential (dB/dB) | 0.0982 | 0.2242 | 0.0938 | 0.0058 | 0.2242 at ss_hot | at most 0.25 dB/dB | met | extracted layout (`mixer_lo.lo_slope_db_per_db`) | nereid |
 
 ### iq_mixer_core
 
 | Row | Description | tt | ss_hot | ss_cold | ff_cold | Worst | Limit | Result | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `core_gain_match` | Difference of the I and Q conversion gains of the extracted iq_mixer_core alone, driven by equal LO and RF through real source impedances into its 0.5 pF loads, 10 mismatch samples (dB) | 0.1622 (worst of 10) |  |  |  | 0.1622 at tt sample 3 | at most 0.3 dB | met | extracted layout (`core_match.gain_diff_db`) | iq_mixer_core |
+| `core_gain_match` | Difference of the I and Q conversion gains of the extracted iq_mixer_core alone, driven by equal LO and RF through real source impedances into its 0.5 pF loads, 10 mismatch samples (dB) | 0.2284 (worst of 10) |  |  |  | 0.2284 at tt sample 4 | at most 0.3 dB | met | extracted layout (`core_match.gain_diff_db`) | iq_mixer_core |
 
 ## Model figures
 
@@ -73,24 +72,24 @@ The model's figures at each corner. A figure reads not run where the model bench
 
 | Figure | Description | tt | ss_hot | ss_cold | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|
-| `model.quad_deg_c0` | Channel quadrature, both hybrids at code 0 (deg) | 86.94 | 84.82 | 85.47 | 86.61 | model | nereid |
-| `model.quad_deg_c1` | Channel quadrature, both hybrids at code 1 (deg) | 88.2 | 86.38 | 87.02 | 87.62 | model | nereid |
-| `model.quad_deg_c2` | Channel quadrature, both hybrids at code 2 (deg) | 89.42 | 87.89 | 88.51 | 88.62 | model | nereid |
-| `model.quad_deg_c3` | Channel quadrature, both hybrids at code 3 (deg) | 90.68 | 89.41 | 90.03 | 89.65 | model | nereid |
-| `model.quad_deg_c4` | Channel quadrature, both hybrids at code 4 (deg) | 91.97 | 91.03 | 91.62 | 90.7 | model | nereid |
-| `model.quad_deg_c5` | Channel quadrature, both hybrids at code 5 (deg) | 93.22 | 92.5 | 93.1 | 91.75 | model | nereid |
-| `model.quad_deg_c6` | Channel quadrature, both hybrids at code 6 (deg) | 94.41 | 93.89 | 94.49 | 92.76 | model | nereid |
-| `model.quad_deg_c7` | Channel quadrature, both hybrids at code 7 (deg) | 95.63 | 95.28 | 95.9 | 93.81 | model | nereid |
-| `model.code_a` | Chosen trim code, hybrid A | 3 | 3 | 3 | 3 | model | nereid |
-| `model.code_b` | Chosen trim code, hybrid B | 2 | 3 | 3 | 3 | model | nereid |
-| `model.quadrature_deg` | Channel quadrature at the chosen pair (deg) | 90.05 | 89.41 | 90.03 | 89.65 | model | nereid |
-| `model.phase_error_deg` | Quadrature phase error after trim (deg) | 0.0501 | 0.5855 | 0.0299 | 0.3508 | model | nereid |
-| `model.imbalance_db` | I/Q amplitude imbalance after trim (dB) | 0.021 | 0.0497 | 0.1036 | 0.0599 | model | nereid |
-| `model.image_rejection_db` | Image rejection after trim (dB) | 57.8 | 44.65 | 44.48 | 46.73 | model | nereid |
-| `model.gain_i_db` | Conversion gain, I output (dB) | 27.38 | 22.18 | 28.96 | 31.19 | model | nereid |
-| `model.gain_q_db` | Conversion gain, Q output (dB) | 27.4 | 22.13 | 28.86 | 31.25 | model | nereid |
-| `model.nf_db` | Channel noise figure, estimate from .noise (dB) | 4.425 | 7.936 | 4.205 | 2.62 | model | nereid |
-| `model.lna_nf_db` | LNA noise figure (dB) | 2.704 | 4.221 | 2.451 | 1.813 | model | nereid |
+| `model.quad_deg_c0` | Channel quadrature, both hybrids at code 0 (deg) | 86.26 | 85.26 | 84.59 | 85.36 | model | nereid |
+| `model.quad_deg_c1` | Channel quadrature, both hybrids at code 1 (deg) | 87.41 | 86.67 | 85.98 | 86.3 | model | nereid |
+| `model.quad_deg_c2` | Channel quadrature, both hybrids at code 2 (deg) | 88.51 | 88.01 | 87.32 | 87.2 | model | nereid |
+| `model.quad_deg_c3` | Channel quadrature, both hybrids at code 3 (deg) | 89.63 | 89.38 | 88.68 | 88.12 | model | nereid |
+| `model.quad_deg_c4` | Channel quadrature, both hybrids at code 4 (deg) | 90.77 | 90.8 | 90.09 | 89.03 | model | nereid |
+| `model.quad_deg_c5` | Channel quadrature, both hybrids at code 5 (deg) | 91.85 | 92.11 | 91.4 | 89.93 | model | nereid |
+| `model.quad_deg_c6` | Channel quadrature, both hybrids at code 6 (deg) | 92.88 | 93.35 | 92.64 | 90.78 | model | nereid |
+| `model.quad_deg_c7` | Channel quadrature, both hybrids at code 7 (deg) | 93.92 | 94.61 | 93.89 | 91.65 | model | nereid |
+| `model.code_a` | Chosen trim code, hybrid A | 4 | 4 | 4 | 5 | model | nereid |
+| `model.code_b` | Chosen trim code, hybrid B | 3 | 3 | 3 | 5 | model | nereid |
+| `model.quadrature_deg` | Channel quadrature at the chosen pair (deg) | 90.2 | 90.09 | 89.38 | 89.93 | model | nereid |
+| `model.phase_error_deg` | Quadrature phase error after trim (deg) | 0.1988 | 0.0874 | 0.6177 | 0.0717 | model | nereid |
+| `model.imbalance_db` | I/Q amplitude imbalance after trim (dB) | 0.0036 | 0.0269 | 0.0377 | 0.034 | model | nereid |
+| `model.image_rejection_db` | Image rejection after trim (dB) | 55.15 | 55.26 | 44.72 | 53.75 | model | nereid |
+| `model.gain_i_db` | Conversion gain, I output (dB) | 27.01 | 22.13 | 28.28 | 30.76 | model | nereid |
+| `model.gain_q_db` | Conversion gain, Q output (dB) | 27 | 22.1 | 28.24 | 30.79 | model | nereid |
+| `model.nf_db` | Channel noise figure, estimate from .noise (dB) | 4.583 | 8.075 | 4.392 | 2.698 | model | nereid |
+| `model.lna_nf_db` | LNA noise figure (dB) | 2.712 | 4.246 | 2.466 | 1.814 | model | nereid |
 
 ## Plots
 
@@ -122,18 +121,17 @@ Both mixer cores are drawn together as one common-centroid array.
 
 | Run | Command | Commit | Verdict | Report written | Checks |
 |---|---|---|---|---|---|
-| nereid | `signoff run signoff/nereid.toml` | ff76bda | OPEN | 2026-12-23 08:05 UTC | lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec open, rebuilt n/a, goals n/a, faults pass |
-| iq_mixer_core | `signoff run signoff/iq_mixer_core.toml` | ff76bda | PASS | 2026-12-23 07:46 UTC | lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
+| nereid | `signoff run signoff/nereid.toml` | 00cc121 | PASS | 2026-12-23 23:36 UTC | lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
+| iq_mixer_core | `signoff run signoff/iq_mixer_core.toml` | 00cc121 | PASS | 2026-12-23 23:15 UTC | lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
 
 ## Open items
 
 | Item | Reason |
 |---|---|
-| `channel_cpu_time` | one channel run with the extracted mixer cores took 290 s of user CPU at tt at its 0.2 ps step with the split bias (`/usr/bin/time` around `signoff sim signoff/nereid.toml channel --corner tt -j 1`, at a load of about 13 on the 8-core machine), 431 s before it, against the plan's 90 s; the device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve; the whole CI on a clean clone (run F, commit ff76bda) took 1217 s on 8 cores, within its 30 minute aim, but it has not been timed on 2 cores |
-| `trim_reset_centre` | code 4 reads 91.91 deg at tt in the channel against 90 +/- 1 deg; the trim range is re-centred so that the choice lies within codes 1 to 6 at every corner and crossing, and the choices at 2.5 V and 27 C span half steps 3 (coils of Q 9 at ss_hot) to 11 (slow HBTs with fast passives) of 2 to 12, so moving code 4 to 91 deg would leave the slow-HBT, fast-passive crossing at the top of the range; the spread comes from the cores' own offset, which depends on the LO drive at the quads (see the design failures) |
-| `crossing_buffer_current` | the LO buffer carries 10.97 mA with slow HBTs and fast passives at 125 C and 2.375 V and 12.62 mA with fast HBTs and slow passives at -40 C and 2.625 V (make crossings), against 12 mA within 5 %, which the four corners hold (11.8 to 12.3 mA); the buffer's tails run at three times the reference's density, so the mirror's Vbe step follows temperature, and its degeneration follows the passive corner |
-| `crossing_coil_q9_bank` | with coils of Q 9 at ss_hot (make crossings) the hybrid's split change over the codes reads 0.308 dB against the project's 0.25 dB, as lossier coils add to the on switches' loss (its step ratio, 1.19, now holds 1.2); the phase error and imbalance after trim still hold there (0.63 deg, 0.02 dB) |
+| `channel_cpu_time` | one channel run with the extracted mixer cores takes 236 s of user CPU at tt at its 0.4 ps step (`make cputime CPU_CORNERS=tt` on commit b7ea989, with two other runs on the 8-core machine), and the trim bench 480 s, against the plan's 90 s for a channel run; the device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve; the whole CI has not been timed on 2 cores |
 | `records_offset_sweep` | tool: signoff sim names each run folder after every --at value, so a sweep of twenty values fails with errno 36 (file name too long); records/offset/run.sh writes the replayed harmonics into include files under build/offset/replay instead and runs the corners in turn, which stands in |
+| `lo_level_at_quads` | the plan gives each quad at least 0.32 V peak differential of LO; with the harmonic traps the channel bench reads 0.286 to 0.300 V at the corners and 0.280 to 0.300 V at the four crossings on commit e7bcedb (0.246 V at the Q quads with Q 9 coils at ss_hot on commit 110134b), because the larger traps lower the tank coil and with it the node impedance; conversion gain still reads at least 22.4 dB at ss_hot and the LO slope between 0.2 and 0.28 V holds its row; records/ampm/run.sh shows that more drive would hardly change the cores' AM-PM |
+| `crossing_if_spread` | the IF quadrature at code 4 lies within +/-2 deg of tt (90.10 deg) at the four corners and three crossings, but reads 86.92 deg (-3.18 deg) with fast HBTs and slow passives at -40 C and 2.625 V (`signoff sim crossings/nereid_crossings.toml channel --corner hbt_bcs_passive_wcs`), where the LO quadrature at the quads reads 87.92 deg and the cores' offset -1.00 deg; the slow passives lengthen the lines and the fast, cold HBTs turn the remaining split into phase at about 6 deg/dB; the calibration room there is recorded in the crossing notes, and the trim span was not widened, because the split fix already took it from 8.94 to 7.44 deg |
 
 ## Changes from the original coupler design
 
