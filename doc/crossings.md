@@ -45,6 +45,17 @@ The cores' offset now lies within +/-0.5 deg at the sign-off corners and three c
 
 The split fix costs trim span, 7.44 deg at tt in hybrid_ac against 8.94 deg before, most of it at the top of the range. 90 deg lies inside codes (0, 0) to (7, 7) in every case, with at least 1.62 deg to spare (above it, at ff_cold), against the 1.5 deg that twice the mismatch sigma at ss_hot asks. The least room below 90 deg is 3.36 deg, so the range sits about 1 deg low for a calibration; moving the curve up by about 1 deg with the fixed Cs of cells 2 and 3 would balance the two ends, but would take code 4 at tt to about 91 deg, so it was not done.
 
+### Mismatch at the slow and fast corners
+
+`make trim CORNER=ss SAMPLES=10 JOBS=3` and `make trim CORNER=ff SAMPLES=10 JOBS=3`, side by side on the netlist of commit 00cc121, ran each corner's production trim and its 10 mismatch samples.
+
+| Corner | Codes A, B, corner and every sample | Phase error after trim, corner | Worst of 10 samples | Sigma of the samples' quadrature | Worst imbalance of 10 samples |
+|---|---|---|---|---|---|
+| ss_hot | 4, 4 | 0.32 deg | 1.34 deg (sample 6) | 0.69 deg | 0.16 dB |
+| ff_cold | 5, 5 | 0.59 deg | 2.43 deg (sample 6) | 0.98 deg | 0.17 dB |
+
+Every sample is under 3 deg. The spread at ff_cold grew from 0.74 to 0.98 deg against commit 55396c0, where the worst sample read 1.60 deg. The samples are not the same draws, because the netlist's instances changed, and ten samples give sigma to about a quarter of its value. The fast, cold cores turn split into phase fastest (5.6 deg/dB in `records/ampm/run.sh`), so a split that mismatch moves is the likeliest reason, but no run has taken it apart. Twice the sigma at ff_cold is about 2 deg, which is more than the 1.62 deg of calibration room left above 90 deg there.
+
 ## Harmonic traps, high isolation termination and code 4 centred
 
 Run on commit 110134b, where the LO buffer traps its second, third and fifth harmonics, each hybrid's isolated port is terminated at 122 ohm and code 4 is centred at tt. Each crossing ran in a process of its own, `BENCHES="hybrid_ac lna_sp lna_noise bias_step calibration_room channel" CASES=CASE crossings/run.sh 2` (the Q 9 case without the LNA benches, the Q 17 case with `calibration_room` and `channel` only), and `make room` covered the sign-off corners (`BENCHES=calibration_room CASES="tt ss_hot ss_cold ff_cold" crossings/run.sh 1`). The trim bench and `mixer_lo` were not run at the crossings on this commit, because the machine's time went to the runs below and to CI; their figures at the crossings are those of the earlier sections.
