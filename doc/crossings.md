@@ -15,7 +15,7 @@ The coil Q cases run a copy of `spice/` in which every coil's series loss is sca
 
 ## Hybrid split held against the MIM corner
 
-Run on the netlist of commit e7bcedb, where the hybrid's coils and fixed Cs are 5 % smaller and the banks of cells 3 and 4 are cut alike (the LO path spread section of the design failures). The crossings' channel rows come from `signoff sim crossings/nereid_crossings.toml channel --corner CASE --samples 0`, the room from `make room JOBS=3`, and the hybrid rows from `records/passives/run.sh candidates` (the `drawn` candidate). The sign-off corners' channel rows come from the channel bench on the same netlist (`signoff sim signoff/nereid.toml channel --corner CORNER --samples 0`). The trim bench, `mixer_lo`, the LNA benches and `bias_step` were not run at the crossings on this netlist, and the coil Q cases have no channel row.
+Run on the netlist of commit e7bcedb, where the hybrid's coils and fixed Cs are 5 % smaller and the banks of cells 3 and 4 are cut alike (the LO path spread section of the design failures). The crossings' channel rows come from `signoff sim crossings/nereid_crossings.toml channel --corner CASE --samples 0`, the room from `make room JOBS=3`, and the hybrid rows from `records/passives/run.sh candidates` (the `drawn` candidate). The sign-off corners' channel rows come from the channel bench on the same netlist (`signoff sim signoff/nereid.toml channel --corner CORNER --samples 0`). The LNA benches and `bias_step` were not run at the crossings on this netlist (neither sees the hybrid), and the coil Q cases have no channel or trim row.
 
 | Case | Quadrature at code 4 | LO quadrature at the quads | Cores' offset | Gain I / Q at code 4 | LO at the I / Q quads | Forward Vbc, buffer pair | Least tail Vce | Buffer current | Peak Vce | Supply power |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -44,6 +44,15 @@ Run on the netlist of commit e7bcedb, where the hybrid's coils and fixed Cs are 
 The cores' offset now lies within +/-0.5 deg at the sign-off corners and three crossings, and reads -1.00 deg with fast HBTs and slow passives at -40 C, where the Q quads' LO is 0.09 dB below the I quads' and the fast, cold cores turn split into phase fastest. The IF quadrature at code 4 lies within +0.22/-1.78 deg of tt at the corners and three crossings, and 3.18 deg below tt at that crossing (listed in `signoff/pending`), against 4.2 deg before. With Q 9 coils at ss_hot the bank's split change reads 0.18 dB, under the project's 0.25 dB, so that row left the pending list.
 
 The split fix costs trim span, 7.44 deg at tt in hybrid_ac against 8.94 deg before, most of it at the top of the range. 90 deg lies inside codes (0, 0) to (7, 7) in every case, with at least 1.62 deg to spare (above it, at ff_cold), against the 1.5 deg that twice the mismatch sigma at ss_hot asks. The least room below 90 deg is 3.36 deg, so the range sits about 1 deg low for a calibration; moving the curve up by about 1 deg with the fixed Cs of cells 2 and 3 would balance the two ends, but would take code 4 at tt to about 91 deg, so it was not done.
+
+The trim bench and `mixer_lo` ran afterwards at the four crossings, each case in a script of its own (`BENCHES="trim mixer_lo" CASES=CASE crossings/run.sh 2`, four side by side). The choices are made at 2.5 V and 27 C and held at the case's own supply and temperature.
+
+| Case | Codes A, B | Phase error after trim | Imbalance after trim | Model error | LO slope, 0.2 to 0.28 V |
+|---|---|---|---|---|---|
+| `ss_cold_high` | 4, 4 | 0.52 deg | 0.03 dB | 0.62 deg | 0.089 dB/dB |
+| `ff_hot_low` | 5, 5 | 0.11 deg | 0.02 dB | 0.42 deg | 0.146 dB/dB |
+| `hbt_wcs_passive_bcs` | 4, 4 | 0.26 deg | 0.00 dB | 0.36 deg | 0.222 dB/dB |
+| `hbt_bcs_passive_wcs` | 6, 5 | 0.54 deg | 0.04 dB | 0.31 deg | 0.007 dB/dB |
 
 ### Mismatch at the slow and fast corners
 
