@@ -87,8 +87,7 @@ COIL_GROUPS = [
 
 # CANDIDATE CHANGES OF THE HYBRID
 # (old line start, new line) in spice/trd_hybrid.sp; None as old adds the line after XRQ.
-# A path in place of the list is a whole netlist that replaces spice/trd_hybrid.sp, and
-# "git:REVISION" takes the netlist of that commit.
+# "git:REVISION" in place of the list takes the netlist of that commit.
 CANDIDATES = {
     "drawn": [],
     "before_split": "git:b7ea989",
@@ -275,15 +274,13 @@ def group_table(pool, base, title, groups, sides, labels, family=None):
 def candidate_copy(name, changes, q=None):
     copy = make_copy(f"{name}_q{q}" if q else name)
     path = copy / "spice" / "trd_hybrid.sp"
-    if isinstance(changes, str) and changes.startswith("git:"):
-        changes = subprocess.run(["git", "show", f"{changes[4:]}:spice/trd_hybrid.sp"], cwd=ROOT,
-                                 check=True, capture_output=True, text=True).stdout
-        text = changes
-    elif isinstance(changes, Path):
-        text = changes.read_text()
+    if isinstance(changes, str):
+        text = subprocess.run(["git", "show", f"{changes.removeprefix('git:')}:spice/trd_hybrid.sp"], cwd=ROOT,
+                              check=True, capture_output=True, text=True).stdout
+        changes = []
     else:
         text = path.read_text()
-    for old, new in changes if isinstance(changes, list) else []:
+    for old, new in changes:
         if old is None:
             text, count = re.subn(r"^(XRQ b0 .*)$", lambda match: new + "\n" + match.group(1), text, count=1, flags=re.M)
         else:
