@@ -54,6 +54,19 @@ The trim bench and `mixer_lo` ran afterwards at the four crossings, each case in
 | `hbt_wcs_passive_bcs` | 4, 4 | 0.26 deg | 0.00 dB | 0.36 deg | 0.222 dB/dB |
 | `hbt_bcs_passive_wcs` | 6, 5 | 0.54 deg | 0.04 dB | 0.31 deg | 0.007 dB/dB |
 
+### Resistor and MIM corners apart
+
+The split and the LO quadrature at code 4 rest on the MIM term opposing the terminations' rppd term, and every case above moves the two together. Four cases in `records/passives/passives.toml` set them apart, at tt at 2.5 V and 27 C and with fast HBTs at 2.625 V and -40 C (`signoff sim records/passives/passives.toml channel --corner CASE --samples 0`, and the same with `calibration_room`).
+
+| Case | Quadrature at code 4 | LO quadrature at the quads | Cores' offset | LO at the I / Q quads | Codes (0, 0) / (7, 7) | Room below / above 90 deg |
+|---|---|---|---|---|---|---|
+| tt, res wcs, cap bcs | 91.26 deg | 92.86 deg | -1.60 deg | 0.323 / 0.305 V | 87.40 / 94.21 deg | 2.60 / 4.21 deg |
+| tt, res bcs, cap wcs | 87.23 deg | 86.22 deg | +1.01 deg | 0.262 / 0.273 V | 81.35 / 91.64 deg | 8.65 / 1.64 deg |
+| ff cold, res wcs, cap bcs | 89.47 deg | 91.56 deg | -2.09 deg | 0.324 / 0.308 V | 85.32 / 92.68 deg | 4.68 / 2.68 deg |
+| ff cold, res bcs, cap wcs | 85.93 deg | 85.36 deg | +0.58 deg | 0.265 / 0.279 V | 79.18 / 90.98 deg | 10.82 / 0.98 deg |
+
+Where the two part, the cores' offset misses its +/-1 deg in three of the four cases, the IF quadrature at code 4 reaches 4.17 deg below tt, and with fast, cold HBTs, slow resistors and fast MIMs the room above 90 deg is 0.98 deg, under the 1.5 deg asked. 90 deg still lies inside the trim range in every case. These are listed in `signoff/pending`. The earlier hybrid was not run at these cases, so it is not known whether it fared better there.
+
 ### Mismatch at the slow and fast corners
 
 `make trim CORNER=ss SAMPLES=10 JOBS=3` and `make trim CORNER=ff SAMPLES=10 JOBS=3`, side by side on the netlist of commit 00cc121, ran each corner's production trim and its 10 mismatch samples.

@@ -133,6 +133,7 @@ Both mixer cores are drawn together as one common-centroid array.
 | `lo_level_at_quads` | the plan gives each quad at least 0.32 V peak differential of LO; with the harmonic traps the channel bench reads 0.286 to 0.300 V at the corners and 0.280 to 0.300 V at the four crossings on commit e7bcedb (0.246 V at the Q quads with Q 9 coils at ss_hot on commit 110134b), because the larger traps lower the tank coil and with it the node impedance; conversion gain still reads at least 22.4 dB at ss_hot and the LO slope between 0.2 and 0.28 V holds its row; records/ampm/run.sh shows that more drive would hardly change the cores' AM-PM |
 | `crossing_if_spread` | the IF quadrature at code 4 lies within +/-2 deg of tt (90.10 deg) at the four corners and three crossings, but reads 86.92 deg (-3.18 deg) with fast HBTs and slow passives at -40 C and 2.625 V (`signoff sim crossings/nereid_crossings.toml channel --corner hbt_bcs_passive_wcs`), where the LO quadrature at the quads reads 87.92 deg and the cores' offset -1.00 deg; the slow passives lengthen the lines and the fast, cold HBTs turn the remaining split into phase at about 6 deg/dB; the calibration room there is recorded in the crossing notes, and the trim span was not widened, because the split fix already took it from 8.94 to 7.44 deg |
 | `calibration_room_ff` | the calibration room above 90 deg reads 1.62 deg at ff_cold (make room), which meets the plan's 1.5 deg (twice the mismatch sigma measured at ss_hot), but the 10 mismatch samples at ff_cold now read a sigma of 0.98 deg (make trim CORNER=ff SAMPLES=10), so twice that is 1.96 deg; the trim range sits about 1 deg low, and moving it up by the fixed Cs of cells 2 and 3 would take code 4 at tt towards 91 deg |
+| `crossing_res_cap_apart` | the hybrid's split and quadrature at code 4 rest on the MIM term opposing the terminations' rppd term, and with the res and cap corners apart (records/passives/passives.toml, channel and calibration_room) the cores' offset reads -1.60 deg (tt, res wcs, cap bcs), +1.01 deg (tt, res bcs, cap wcs) and -2.09 deg (fast HBTs at -40 C, res wcs, cap bcs) against +/-1 deg, the IF quadrature at code 4 reaches 85.93 deg (fast HBTs at -40 C, res bcs, cap wcs) and the room above 90 deg there is 0.98 deg against 1.5 deg; a hybrid whose split and quadrature follow each family alone less is not designed yet |
 
 ## Changes from the original coupler design
 

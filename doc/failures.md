@@ -70,6 +70,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **A short search record was biased.** Search runs at a 500 MHz IF (RF at 30.5 GHz, 4 ns record after 3 ns of settling) first read 88.43 degrees where the full record read 89.53 at tt, so the search used the full bench. The likely cause was the bit edges above, which were still settling during that short record. With static bits the short search agrees, so it is used again. On one netlist at tt, 2.5 V and 27 C it read 80.934 and 89.969 degrees at codes (0, 0) and (7, 6), where the full 100 MHz record at the same 1 ps step read 80.889 and 89.972, for a quarter of the CPU time.
 - **Channel run over its CPU budget.** One channel run took about 270 s of CPU at tt on an idle core with the schematic cores, against the plan's 90 s. With the extracted cores and their unit devices it takes 391 s at a 1 ps step and 431 s at 0.2 ps. Not fixed; the run times are recorded in the README.
 - **Trim bench timed out.** With every core busy, the trim bench at ff_cold and one mismatch sample had not finished after the 30 minutes first allowed (four channel runs of 6 to 9 minutes each under load). Fix: the bench is allowed 90 minutes; the run time itself is listed as open.
+- **Ripple row not measured at tt.** `signoff sim signoff/nereid.toml channel --corner tt` left `tail_bias_ripple` unmeasured, because the ripple (0.03 mV) sits 30 times under its 1 mV row and the tool took the figure for one printed without its prefix. The bench prints it in mV. Fix: the channel bench lists `tail_bias_ripple_mv` in `as_printed`.
 - **CI far over its time aim after the traps.** The landed CI run of commit c88deba took 5091 s against 1166 s for commit b71ab23. The traps, the unit tails and the unit degenerations had taken the channel from 94 to 141 HBTs and added about 55 rppd, and one channel run at tt rose to 378 s of user CPU with three runs side by side (`/usr/bin/time signoff sim signoff/nereid.toml channel --corner tt --samples 0`). Fix: each tail degeneration of six parallel rppd units is one rppd six units wide at the unit's length, so head and sheet still scale together, and the mixer tails are ten Nx=3 units instead of thirty Nx=1 (the same emitter density; from the kit's 10 % area sigma per instance and the degeneration we estimate 0.5 % of tail current mismatch instead of 0.3 %, not run). That gave 295 s at tt, 0.006 deg and 0.03 dB from the old netlist. The channel's largest step then went from 0.2 to 0.4 ps. `records/step/run.sh 0.4p tt ss_hot` and `records/step/run.sh 0.125p tt ss_hot` read 90.047 and 90.037 deg at tt and 89.386 and 89.396 deg at ss_hot, against 90.029 and 89.394 deg at 0.2 ps, and the core offset and gains within 0.015 deg and 0.005 dB. `make cputime CPU_CORNERS=tt` then read 236 s for the channel and 480 s for the trim bench at tt, with two other runs on the machine. The model's LO path and mixer blocks take the same 0.4 ps step.
 
 ## Mixer LO slope
@@ -99,7 +100,7 @@ Each entry is a failure met while building the channel, with its cause and the f
   | 120, 120 and 20 fF, no shunt (chosen) | +0.35 deg | -1.16 deg | +1.21 deg | 0.281 V |
 
   `records/offset/run.sh` took the offset apart at ff_cold on a copy with the 40, 40 and 15 fF set, before the bias and hybrid changes of this section: +1.95 deg of it came from the odd harmonics, +0.77 from the I/Q level (5.5 deg/dB) and +0.30 from the common mode, and driving the hybrids with the buffer's fundamental alone left +0.22 deg, so the harmonics came from the buffer and not from the quads.
-- **Offset row missed after the traps.** What is left of the offset follows the I/Q split at the quads, which the cores turn into IF phase at 2.5 to 4 deg/dB. With the isolation termination of the next entry the split swings from -0.54 dB (ss_hot) to +0.30 dB (ff_cold), and the channel reads -1.46 to +1.18 deg of offset against +/-1 deg. With the old termination the split swung less and the offset met the row (-0.86 to +0.78 deg at tt, ss_hot, ff_cold and the two split crossings), but there the LO quadrature spread took the IF quadrature at code 4 from 88.4 to 95.7 deg, and no trim range could centre both. Those figures come from the LO path deck (`signoff sim records/nereid_records.toml offset_lo_path --corner CORNER --at code_a=4 --at code_b=4`) and the channel bench on a copy whose `spice/trd_hybrid.sp` is that of commit b71ab23, with the traps and bias of this change. We kept the termination, because the IF quadrature is what the trim and a calibration must hold. `records/ampm/run.sh tt ss_cold ff_cold` then drove the cores from ideal 50 ohm ports with the Q level 0.5 dB below and above the I level: the cores turn split into IF phase at 4.3 to 5.6 deg/dB at 0.27 V of LO and still 3.1 to 4.5 deg/dB at 0.39 V, so more LO drive would not have met the row. `records/passives/run.sh groups` took the split apart at tt: the fixed Cs MIMs gave -0.12/-0.14 dB at the slow/fast cap corner, the bank MIMs -0.11/+0.11 dB, the output terminations XRQ and XRI -0.19/+0.21 dB (nearly all of the res term) and XRISO +/-0.02 dB. The split peaked near the fast MIM corner, so at ss the cap term added to the res term. Fix: every coil 5 % shorter and every fixed Cs and Ce 5 % smaller, which moves the split's peak towards the slow MIM corner, so that the cap term opposes the res term at ss and ff; cell 4 carries 8 fF more fixed Cs, cells 2 and 3 re-centre code 4, and the banks of cells 3 and 4 carry the same fF less in every bit, which keeps the total Cs over the code and holds the split change over the codes at 0.16 dB. The split at code 4 then reads +0.21, -0.06, +0.01 and +0.20 dB in hybrid_ac at tt, ss_hot, ss_cold and ff_cold (was +0.18, -0.39, -0.31 and +0.39), and the channel's core offset +0.48, -0.29, -0.30 and -0.11 deg (was +0.33, -1.16, -1.43 and +1.24). The price is trim span: 7.44 deg at tt in hybrid_ac, against 8.94 deg before.
+- **Offset row missed after the traps.** What is left of the offset follows the I/Q split at the quads, which the cores turn into IF phase at 2.5 to 4 deg/dB. With the isolation termination of the next entry the split swings from -0.54 dB (ss_hot) to +0.30 dB (ff_cold), and the channel reads -1.46 to +1.18 deg of offset against +/-1 deg. With the old termination the split swung less and the offset met the row (-0.86 to +0.78 deg at tt, ss_hot, ff_cold and the two split crossings), but there the LO quadrature spread took the IF quadrature at code 4 from 88.4 to 95.7 deg, and no trim range could centre both. Those figures come from the LO path deck (`signoff sim records/nereid_records.toml offset_lo_path --corner CORNER --at code_a=4 --at code_b=4`) and the channel bench on a copy whose `spice/trd_hybrid.sp` is that of commit b71ab23, with the traps and bias of this change. We kept the termination, because the IF quadrature is what the trim and a calibration must hold. `records/ampm/run.sh tt ss_cold ff_cold` then drove the cores from ideal 50 ohm ports with the Q level 0.5 dB below and above the I level: the cores turn split into IF phase at 4.3 to 5.6 deg/dB at 0.27 V of LO and still 3.1 to 4.5 deg/dB at 0.39 V, so more LO drive would not have met the row. `records/passives/run.sh groups` on commit b7ea989 took the split apart at tt: the fixed Cs MIMs gave -0.12/-0.14 dB at the slow/fast cap corner, the bank MIMs -0.11/+0.11 dB, the output terminations XRQ and XRI -0.19/+0.21 dB (nearly all of the res term) and XRISO +/-0.02 dB. The split peaked near the fast MIM corner, so at ss the cap term added to the res term. Fix: every coil 5 % shorter and every fixed Cs and Ce 5 % smaller, which moves the split's peak towards the slow MIM corner, so that the cap term opposes the res term at ss and ff; cell 4 carries 8 fF more fixed Cs, cells 2 and 3 re-centre code 4, and the banks of cells 3 and 4 carry the same fF less in every bit, which keeps the total Cs over the code and holds the split change over the codes at 0.16 dB. The split at code 4 then reads +0.21, -0.06, +0.01 and +0.20 dB in hybrid_ac at tt, ss_hot, ss_cold and ff_cold (was +0.18, -0.39, -0.31 and +0.39; `records/passives/run.sh candidates`, the `drawn` and `before_split` rows), and the channel's core offset +0.48, -0.29, -0.30 and -0.11 deg (was +0.33, -1.16, -1.43 and +1.24). The price is trim span: 7.44 deg at tt in hybrid_ac, against 8.94 deg before. The fix rests on the two terms cancelling, and where the res and cap corners part it does not hold: the offset reads -2.09 to +1.01 deg there (crossing notes, listed in `signoff/pending`).
 - **LO quadrature followed the MIM corner.** At code 4 hybrid_ac read 92.6 deg at tt, +3.5 deg at ss_hot and -3.6 deg at ff_cold. `records/passives/run.sh` isolates each family and element at tt: the cap corner gives +2.60/-2.42 deg (the fixed Cs +1.89/-1.79, the bank +0.49/-0.49), the res corner +0.79/-0.69 (the three hybrid terminations), the HBT corner +0.07/-0.09, the switches +/-0.09, and nothing before the hybrid's input counts. With lossless coils the quadrature is flat with frequency, so the spread is the coils' loss: it gives each mode a complex line impedance, and the error grows by about 1.5 deg per GHz of electrical length, which the MIM corner moves by 5 %. Fix: the isolated port terminated at 122 ohm, whose reflection of the through wave opposes that slope, 34 fF at the near-end port of line 2 to bring the quadrature back down, and 10 fF more fixed Cs in cell 4. hybrid_ac then reads +1.06/-1.04 deg of spread over the corners and crossings. Tried first and dropped: rppd between the lines (slope worse), rppd from every node to ground (no effect on the slope, up to 1 dB of LO lost), the coupling MIMs at 0.7 of their area (0.36 dB of LO lost for 0.08 deg), and the termination raised with fixed Cs alone to recentre (0.8 dB of split).
 - **Code 4 off centre.** With the new termination code 4 read 92.8 deg at tt in the channel. Fix: cell 2 carries 7.5 fF more fixed Cs and cell 3 7.5 fF less, about 0.32 deg per fF at tt in hybrid_ac, and code 4 reads 90.02 deg at tt.
 
