@@ -39,7 +39,7 @@ At the reset code 4 on both hybrids:
 
 Code 4 reads within 0.11 deg of 90 deg at tt, and the IF quadrature at code 4 stays within 1.8 deg of tt at the four corners. The traps took the 60 GHz common mode at the buffer outputs from 43 to 53 mV down to 3 to 9 mV (`records/traps/run.sh`), and the hybrid's split, now held against the MIM corner, keeps the cores' own offset within 0.5 deg. After trim, run I reads at most 0.59 deg of phase error at the corners (ff_cold) and 1.56 deg in the worst of the 10 mismatch samples at tt, with at most 0.19 dB of imbalance, and the mixer's LO slope between 0.2 and 0.28 V at the quad pins reads 0.2242 dB/dB at ss_hot against 0.25. `doc/datasheet.md` holds every row of run I.
 
-Outside CI, the crossing runs and `make room` on the same netlist (`doc/crossings.md`) find the cores' offset within 0.25 deg at three crossings and -1.00 deg with fast HBTs and slow passives at -40 C, where the IF quadrature at code 4 reads 3.18 deg below tt (listed in `signoff/pending`). 90 deg lies inside codes (0, 0) to (7, 7) at every corner and crossing with at least 1.62 deg to spare at each end, and the LO buffer carries 11.73 to 12.09 mA everywhere that was run.
+Outside CI, the crossing runs and `make room` on the same netlist (`doc/crossings.md`) find the cores' offset within 0.25 deg at three crossings and -1.00 deg with fast HBTs and slow passives at -40 C, where the IF quadrature at code 4 reads 3.18 deg below tt (listed in `signoff/pending`). 90 deg lies inside codes (0, 0) to (7, 7) at every corner and crossing with at least 1.62 deg to spare at each end, and the LO buffer carries 11.73 to 12.09 mA everywhere that was run. The split fix rests on the MIM and resistor corners moving together. With the two apart the cores' offset reads -2.09 to +1.01 deg, and with fast, cold HBTs, slow resistors and fast MIMs the IF quadrature at code 4 reads 85.93 deg with only 0.98 deg of room above 90 deg (listed in `signoff/pending`).
 
 ## Use
 
