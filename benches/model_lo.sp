@@ -1,10 +1,8 @@
-model_lo: LO buffer, both hybrids and the mixer cores behind the LNA, the model's LO path block run
+model_lo: LO buffer into both hybrids with the mixer cores as their load, the model's LO drive block run
 .include $ROOT/spice/iq_mixer.sp
 
 .param code_a=4 code_b=4                      $ reset code on both hybrids
 .param lo_emf=0.8944                          $ 0 dBm available from 100 ohm
-.param rf_emf=8.944e-3                        $ -40 dBm available from 100 ohm, peak differential EMF
-.param rf_freq=30.5e9                         $ 500 MHz IF, two cycles after 1 ns of settling
 
 * SUPPLIES AND REFERENCE
 VCC vcc 0 {vdd}
@@ -37,19 +35,11 @@ RTB0 tb0 trim_b0 1k
 RTB1 tb1 trim_b1 1k
 RTB2 tb2 trim_b2 1k
 
-* RF PATH
-* The LNA drives the transconductor bases, as in the channel. Both cores share
-* them, and the LO quadrature error couples between the cores through them.
-VRFP rfsp 0 sin(0 {rf_emf/2} {rf_freq})
-VRFN rfsn 0 sin(0 {-rf_emf/2} {rf_freq})
-RRFP rfsp rfp 50
-RRFN rfsn rfn 50
-XLNA rfp rfn rfop rfon vbase vcas vtail vcc 0 lna
-XWRFP rfop 0 cparasitic c=8f                  $ 30 um route to the transconductor bases
-XWRFN rfon 0 cparasitic c=8f                  $ same length
-
-* MIXER
-XMIX rfop rfon loip loin loqp loqn ifip ifin ifqp ifqn vbase vquad vtail vcc 0 iq_mixer
+* MIXER LOAD
+* No RF. 50 ohm a side stands in for the LNA output tank at resonance.
+XMIX rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn vbase vquad vtail vcc 0 iq_mixer
+RRFP rfp 0 50
+RRFN rfn 0 50
 CIFIP ifip 0 0.5p
 CIFIN ifin 0 0.5p
 CIFQP ifqp 0 0.5p
@@ -57,15 +47,9 @@ CIFQN ifqn 0 0.5p
 
 .control
 set num_threads=1
-save lobp lobn loip loin loqp loqn ifip ifin ifqp ifqn rfsp rfsn
-* The channel bench's largest step, so the block and the held run share its
-* small time-step error.
-tran 0.1p 5n 0 0.4p
-let vlo_i = v(loip) - v(loin)
-let vlo_q = v(loqp) - v(loqn)
-let vif_i = v(ifip) - v(ifin)
-let vif_q = v(ifqp) - v(ifqn)
-let vrf = v(rfsp) - v(rfsn)
-wrdata model_lo.txt v(lobp) v(lobn) vlo_i vlo_q vif_i vif_q vrf
+save lobp lobn loip loin loqp loqn
+* 30 LO cycles after 1 ns. The pins' DC creeps by under 1 mV more up to 5 ns.
+tran 0.1p 2n 0 0.4p
+wrdata model_lo.txt v(lobp) v(lobn) v(loip) v(loin) v(loqp) v(loqn)
 .endc
 .end

@@ -35,17 +35,20 @@ SOURCES = {
 }
 
 MODEL_FIGURES = [
-    *((f"quad_deg_c{code}", f"Channel quadrature, both hybrids at code {code}", "deg") for code in range(8)),
-    ("code_a", "Chosen trim code, hybrid A", ""),
-    ("code_b", "Chosen trim code, hybrid B", ""),
-    ("quadrature_deg", "Channel quadrature at the chosen pair", "deg"),
-    ("phase_error_deg", "Quadrature phase error after trim", "deg"),
-    ("imbalance_db", "I/Q amplitude imbalance after trim", "dB"),
-    ("image_rejection_db", "Image rejection after trim", "dB"),
-    ("gain_i_db", "Conversion gain, I output", "dB"),
-    ("gain_q_db", "Conversion gain, Q output", "dB"),
-    ("nf_db", "Channel noise figure, estimate from .noise", "dB"),
-    ("lna_nf_db", "LNA noise figure", "dB"),
+    *((f"model.quad_deg_c{code}", f"Channel quadrature, both hybrids at code {code}", "deg") for code in range(8)),
+    *((f"model.core_offset_deg_c{code}", f"The cores' own offset, both hybrids at code {code}", "deg")
+      for code in (0, 4, 7)),
+    ("model.code_a", "Chosen trim code, hybrid A", ""),
+    ("model.code_b", "Chosen trim code, hybrid B", ""),
+    ("model.quadrature_deg", "Channel quadrature at the chosen pair", "deg"),
+    ("model.phase_error_deg", "Quadrature phase error after trim", "deg"),
+    ("model.imbalance_db", "I/Q amplitude imbalance after trim", "dB"),
+    ("model.image_rejection_db", "Image rejection after trim", "dB"),
+    ("trim.model_image_rejection_db", "Image rejection at the pair that the transistor search chose", "dB"),
+    ("model.gain_i_db", "Conversion gain, I output", "dB"),
+    ("model.gain_q_db", "Conversion gain, Q output", "dB"),
+    ("model.nf_db", "Channel noise figure, estimate from .noise", "dB"),
+    ("model.lna_nf_db", "LNA noise figure", "dB"),
 ]
 
 PRODUCT = """\
@@ -382,7 +385,10 @@ def report_item(run, name):
 
 
 def source_of(row):
-    source = "model against extracted layout" if row.figure == "trim.model_error_deg" else SOURCES.get(row.bench, "bench")
+    if row.figure in ("trim.model_error_deg", "trim.model_search_error_deg"):
+        source = "model against extracted layout"
+    else:
+        source = SOURCES.get(row.bench, "bench")
     return f"{source} (`{row.figure}`)"
 
 
@@ -452,10 +458,11 @@ def model_table(run):
     for name, about, unit in MODEL_FIGURES:
         cells = []
         for corner in run.corners:
-            value, state = figure_at(run, f"model.{name}", corner)
+            value, state = figure_at(run, name, corner)
             cells.append(state or format_value(value))
         description = about + (f" ({unit})" if unit else "")
-        lines.append("| " + " | ".join([f"`model.{name}`", description, *cells, "model", run.name]) + " |")
+        source = "model" if name.startswith("model.") else "model, in the trim bench"
+        lines.append("| " + " | ".join([f"`{name}`", description, *cells, source, run.name]) + " |")
     return lines
 
 

@@ -10,10 +10,15 @@ from nereid.channel import LO_FREQ, RECORD_START
 
 CODES = range(8)
 RESET_CODE = 4
-BLOCK_IF_FREQ = 500e6       # the LO path and mixer runs end two 500 MHz cycles after 1 ns
+DRIVE_CODES = (0, 4, 7)     # the LO drive and cores run at these codes on both hybrids
+DRIVE_STOP = 2e-9           # 30 LO cycles after 1 ns
+BLOCK_IF_FREQ = 500e6       # the cores and mixer runs end two 500 MHz cycles after 1 ns
 BLOCK_STOP = 5e-9
 BLOCK_RF_FREQ = 30.5e9
+HARMONICS = 5
+PINS = ("ip", "in", "qp", "qn")
 MIXER_LEVELS = ("0.3", "0.4")
+BLOCK_WORKERS = 3
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 SOURCE_OHM = 100.0
@@ -26,10 +31,26 @@ class ModelError(RuntimeError):
 # BLOCK DATA
 
 @dataclass
-class LoPath:
-    """The LO path and mixer run at code 4 on both hybrids."""
+class LoDrive:
+    """The LO buffer into both hybrids at one code, the cores as load."""
+    code: int
     buffer_p: complex          # 30 GHz phasors at the two buffer outputs
     buffer_n: complex
+    pins: dict                 # pin name -> (DC, [phasor of harmonics 1 to 5])
+
+    @property
+    def lo_i(self):
+        return self.pins["ip"][1][0] - self.pins["in"][1][0]
+
+    @property
+    def lo_q(self):
+        return self.pins["qp"][1][0] - self.pins["qn"][1][0]
+
+
+@dataclass
+class Cores:
+    """The cores behind the LNA with the pins of one LO drive run replayed."""
+    code: int
     lo_i: complex              # 30 GHz phasors of the differential LO at each core
     lo_q: complex
     gain_i_db: float           # conversion gain, available RF voltage to IF at 500 MHz
@@ -37,8 +58,8 @@ class LoPath:
     if_quadrature_deg: float
 
     @property
-    def mixer_offset_deg(self):
-        """IF quadrature less the LO quadrature: what the cores add to the hybrids' phase."""
+    def offset_deg(self):
+        """IF quadrature less the LO quadrature at the pins: what the cores add."""
         lo_quadrature = math.degrees(cmath.phase(self.lo_q / self.lo_i))
         return phase.wrap(self.if_quadrature_deg - lo_quadrature)
 
@@ -57,6 +78,15 @@ class FrontEnd:
     if_noise_v2_per_hz: float  # IF output noise with the quads at rest
     if_load_100_ohm: float
     if_load_500_ohm: float
+
+
+@dataclass
+class Blocks:
+    hybrid: dict               # (side, code) -> (loi, loq) over the hybrid's input
+    drives: dict               # code -> LoDrive
+    cores: dict                # code -> Cores
+    levels: list = None
+    front_end: FrontEnd = None
 
 
 def read_hybrid(log):
@@ -82,25 +112,51 @@ def read_hybrid(log):
     return transfers
 
 
-def _phasor(time, values, freq, start, stop):
+def _phasor(time, values, freq, stop=BLOCK_STOP, start=RECORD_START):
     amplitude, angle = phase.tone(time, values, freq, start, stop)
     return cmath.rect(amplitude, math.radians(angle))
 
 
-def read_lo_path(path):
-    time, (buffer_p, buffer_n, lo_i, lo_q, if_i, if_q, rf) = phase.read_columns(path, 7)
-    tones = {name: _phasor(time, values, LO_FREQ, RECORD_START, BLOCK_STOP)
-             for name, values in (("buffer_p", buffer_p), ("buffer_n", buffer_n),
-                                  ("lo_i", lo_i), ("lo_q", lo_q))}
+def read_lo_drive(path, code):
+    time, (buffer_p, buffer_n, *pins) = phase.read_columns(path, 6)
+    levels = {}
+    for name, values in zip(PINS, pins):
+        harmonics = [_phasor(time, values, harmonic * LO_FREQ, DRIVE_STOP)
+                     for harmonic in range(1, HARMONICS + 1)]
+        inside = (time >= RECORD_START) & (time <= DRIVE_STOP)
+        levels[name] = (float(values[inside].mean()), harmonics)
+    drive = LoDrive(code=code, buffer_p=_phasor(time, buffer_p, LO_FREQ, DRIVE_STOP),
+                    buffer_n=_phasor(time, buffer_n, LO_FREQ, DRIVE_STOP), pins=levels)
+    if min(abs(drive.buffer_p), abs(drive.buffer_n), *(abs(levels[name][1][0]) for name in PINS)) <= 0:
+        raise ModelError(f"{path}: an LO tone is missing")
+    return drive
+
+
+def pins_include(drive):
+    """The .param lines that replay a drive run's pins in the cores run."""
+    lines = []
+    for name in PINS:
+        level, harmonics = drive.pins[name]
+        lines.append(f".param {name}_dc={level:.6f}")
+        for order, tone in enumerate(harmonics, start=1):
+            lines.append(f".param {name}_{order}={abs(tone):.6e} "
+                         f"{name}_{order}_ph={math.degrees(cmath.phase(tone)):.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def read_cores(path, code):
+    time, (lo_i, lo_q, if_i, if_q, rf) = phase.read_columns(path, 5)
     lag, amplitude_i, amplitude_q = phase.quadrature(
         time, if_i, if_q, BLOCK_IF_FREQ, RECORD_START, BLOCK_STOP)
     emf, _ = phase.tone(time, rf, BLOCK_RF_FREQ, RECORD_START, BLOCK_STOP)
-    if min(abs(tone) for tone in tones.values()) <= 0 or emf <= 0:
+    lo_i, lo_q = _phasor(time, lo_i, LO_FREQ), _phasor(time, lo_q, LO_FREQ)
+    if min(abs(lo_i), abs(lo_q), emf) <= 0:
         raise ModelError(f"{path}: a tone is missing")
     # gains from the available voltage, half the source EMF
-    return LoPath(gain_i_db=20 * math.log10(2 * amplitude_i / emf),
-                  gain_q_db=20 * math.log10(2 * amplitude_q / emf),
-                  if_quadrature_deg=lag, **tones)
+    return Cores(code=code, lo_i=lo_i, lo_q=lo_q,
+                 gain_i_db=20 * math.log10(2 * amplitude_i / emf),
+                 gain_q_db=20 * math.log10(2 * amplitude_q / emf),
+                 if_quadrature_deg=lag)
 
 
 def read_mixer_level(path):
@@ -136,22 +192,63 @@ def read_front_end(log):
 
 # EQUATIONS
 
-def lo_at_cores(hybrid, lo_path, code_a, code_b):
-    """LO phasors at the I and Q cores: each buffer output times its hybrid's transfer.
+def interpolate(points, position):
+    """Piecewise-linear value at position through (position, value) points, lines extended past the ends."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise ModelError("a term that moves with the code needs runs at two codes at least")
+    for (left, value_left), (right, value_right) in zip(points, points[1:]):
+        if position <= right:
+            break
+    return value_left + (value_right - value_left) * (position - left) / (right - left)
+
+
+def buffer_outputs(drives, code_a, code_b):
+    """Buffer output phasors: LO+ follows hybrid A's code, LO- hybrid B's."""
+    buffer_p = interpolate([(code, drive.buffer_p) for code, drive in drives.items()], code_a)
+    buffer_n = interpolate([(code, drive.buffer_n) for code, drive in drives.items()], code_b)
+    return buffer_p, buffer_n
+
+
+def small_signal_lo(blocks, code_a, code_b):
+    """LO phasors at the I and Q cores: each buffer output times its hybrid's AC transfer.
 
     Hybrid A on the buffer's LO+ drives the + pins, hybrid B on LO- the - pins.
     """
-    a_i, a_q = hybrid[("a", code_a)]
-    b_i, b_q = hybrid[("b", code_b)]
-    lo_i = lo_path.buffer_p * a_i - lo_path.buffer_n * b_i
-    lo_q = lo_path.buffer_p * a_q - lo_path.buffer_n * b_q
-    return lo_i, lo_q
+    buffer_p, buffer_n = buffer_outputs(blocks.drives, code_a, code_b)
+    a_i, a_q = blocks.hybrid[("a", code_a)]
+    b_i, b_q = blocks.hybrid[("b", code_b)]
+    return buffer_p * a_i - buffer_n * b_i, buffer_p * a_q - buffer_n * b_q
 
 
-def quadrature(hybrid, lo_path, code_a, code_b):
+def lo_at_cores(blocks, code_a, code_b):
+    """LO phasors at the cores under full drive.
+
+    The AC transfers load the ports with the quads at balance, which reads
+    the LO quadrature up to 0.8 deg high at tt. Each core's phasor is scaled
+    by the ratio of the drive runs' pin fundamental to the AC phasor, taken
+    along the half steps between the drive codes.
+    """
+    ratios_i, ratios_q = [], []
+    for code, drive in blocks.drives.items():
+        small_i, small_q = small_signal_lo(blocks, code, code)
+        ratios_i.append((2 * code, drive.lo_i / small_i))
+        ratios_q.append((2 * code, drive.lo_q / small_q))
+    small_i, small_q = small_signal_lo(blocks, code_a, code_b)
+    return (small_i * interpolate(ratios_i, code_a + code_b),
+            small_q * interpolate(ratios_q, code_a + code_b))
+
+
+def core_offset(blocks, code_a, code_b):
+    """The cores' offset along the half steps, A + B, between the codes that ran."""
+    return interpolate([(2 * code, cores.offset_deg) for code, cores in blocks.cores.items()],
+                       code_a + code_b)
+
+
+def quadrature(blocks, code_a, code_b):
     """IF lag of Q behind I: the LO quadrature at the cores plus the cores' own offset."""
-    lo_i, lo_q = lo_at_cores(hybrid, lo_path, code_a, code_b)
-    return phase.wrap(math.degrees(cmath.phase(lo_q / lo_i)) + lo_path.mixer_offset_deg)
+    lo_i, lo_q = lo_at_cores(blocks, code_a, code_b)
+    return phase.wrap(math.degrees(cmath.phase(lo_q / lo_i)) + core_offset(blocks, code_a, code_b))
 
 
 def lo_slopes(levels):
@@ -163,19 +260,21 @@ def lo_slopes(levels):
     return ((high.gain_i_db - low.gain_i_db) / span, (high.gain_q_db - low.gain_q_db) / span)
 
 
-def gains(hybrid, lo_path, levels, front_end, code_a, code_b):
+def gains(blocks, code_a, code_b):
     """Conversion gains at 100 MHz, from the available RF voltage to each IF output.
 
-    The LO path run gives each output's gain at code 4. The LO level at the
+    The cores run gives each output's gain at code 4. The LO level at the
     chosen codes moves it along the mixer's slope, and the IF load's response
     moves it from the run's 500 MHz to 100 MHz.
     """
-    slope_i, slope_q = lo_slopes(levels)
-    reset_i, reset_q = lo_at_cores(hybrid, lo_path, RESET_CODE, RESET_CODE)
-    lo_i, lo_q = lo_at_cores(hybrid, lo_path, code_a, code_b)
+    slope_i, slope_q = lo_slopes(blocks.levels)
+    reset_i, reset_q = lo_at_cores(blocks, RESET_CODE, RESET_CODE)
+    lo_i, lo_q = lo_at_cores(blocks, code_a, code_b)
+    reset = blocks.cores[RESET_CODE]
+    front_end = blocks.front_end
     if_response = 20 * math.log10(front_end.if_load_100_ohm / front_end.if_load_500_ohm)
-    gain_i = lo_path.gain_i_db + if_response + slope_i * 20 * math.log10(abs(lo_i) / abs(reset_i))
-    gain_q = lo_path.gain_q_db + if_response + slope_q * 20 * math.log10(abs(lo_q) / abs(reset_q))
+    gain_i = reset.gain_i_db + if_response + slope_i * 20 * math.log10(abs(lo_i) / abs(reset_i))
+    gain_q = reset.gain_q_db + if_response + slope_q * 20 * math.log10(abs(lo_q) / abs(reset_q))
     return gain_i, gain_q
 
 
@@ -208,73 +307,100 @@ def pairs():
     return [((step + 1) // 2, step // 2) for step in range(2 * (len(CODES) - 1) + 1)]
 
 
-def choose(hybrid, lo_path):
+def choose(blocks):
     """The pair of least quadrature error, the lower half step on a tie."""
-    return min(pairs(), key=lambda pair: abs(quadrature(hybrid, lo_path, *pair) - 90.0))
+    return min(pairs(), key=lambda pair: abs(quadrature(blocks, *pair) - 90.0))
 
 
-# BLOCK RUNS
-
-def block_runs(folder, header, netlist, corner=True):
-    """Run the model's blocks under one header, side by side.
-
-    The nominal set is the hybrid and the LO path; the corner set adds the two
-    mixer levels and the front end.
-    """
-    runs = {
-        "hybrid": ("model_hybrid.sp", ()),
-        "lo_path": ("model_lo.sp", ()),
-    }
-    if corner:
-        for level in MIXER_LEVELS:
-            runs[f"mixer_{level}"] = ("model_mixer.sp", ((r"^\.param lo=\S+", f".param lo={level}", "LO level"),))
-        runs["front_end"] = ("model_rf.sp", ())
-
-    def run(name):
-        deck, edits = runs[name]
-        return bench.run(folder / name, deck, bench.compose(deck, header, netlist, edits))
-
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        logs = dict(zip(runs, pool.map(run, runs)))
-
-    blocks = {
-        "hybrid": read_hybrid(logs["hybrid"]),
-        "lo_path": read_lo_path(folder / "lo_path" / "model_lo.txt"),
-    }
-    if corner:
-        blocks["levels"] = [read_mixer_level(folder / f"mixer_{level}" / "model_mixer.txt")
-                            for level in MIXER_LEVELS]
-        blocks["front_end"] = read_front_end(logs["front_end"])
-    return blocks
-
-
-def figures(nominal, corner):
-    """The model's figures at a corner, with the pair chosen from the nominal blocks."""
-    code_a, code_b = choose(nominal["hybrid"], nominal["lo_path"])
-    hybrid, lo_path = corner["hybrid"], corner["lo_path"]
-    lag = quadrature(hybrid, lo_path, code_a, code_b)
-    gain_i, gain_q = gains(hybrid, lo_path, corner["levels"], corner["front_end"], code_a, code_b)
-    lo_i, lo_q = lo_at_cores(hybrid, lo_path, code_a, code_b)
+def pair_figures(blocks, code_a, code_b):
+    """Errors, gains and image rejection at one pair."""
+    lag = quadrature(blocks, code_a, code_b)
+    gain_i, gain_q = gains(blocks, code_a, code_b)
+    lo_i, lo_q = lo_at_cores(blocks, code_a, code_b)
     error = abs(lag - 90.0)
     imbalance = abs(gain_i - gain_q)
-    result = {
-        "code_a": code_a,
-        "code_b": code_b,
+    return {
         "quadrature_deg": lag,
         "phase_error_deg": error,
         "imbalance_db": imbalance,
         "image_rejection_db": image_rejection_db(error, imbalance),
         "gain_i_db": gain_i,
         "gain_q_db": gain_q,
-        "lna_gain_db": corner["front_end"].lna_gain_db,
-        "lna_nf_db": corner["front_end"].lna_nf_db,
-        "nf_db": noise_figure_db(corner["front_end"], min(gain_i, gain_q)),
         "lo_i_v": abs(lo_i),
         "lo_q_v": abs(lo_q),
-        "mixer_offset_deg": lo_path.mixer_offset_deg,
     }
+
+
+# BLOCK RUNS
+
+def _drive_and_cores(folder, header, netlist, code):
+    """One LO drive run, then the cores with its pins replayed."""
+    codes = (r"^\.param code_a=\S+ code_b=\S+", f".param code_a={code} code_b={code}", "code parameter")
+    lo_folder = folder / f"lo_{code}"
+    bench.run(lo_folder, "model_lo.sp", bench.compose("model_lo.sp", header, netlist, (codes,)))
+    drive = read_lo_drive(lo_folder / "model_lo.txt", code)
+
+    cores_folder = folder / f"cores_{code}"
+    cores_folder.mkdir(parents=True, exist_ok=True)
+    (cores_folder / "pins.inc").write_text(pins_include(drive))
+    bench.run(cores_folder, "model_cores.sp", bench.compose("model_cores.sp", header, netlist))
+    return drive, read_cores(cores_folder / "model_cores.txt", code)
+
+
+def _mixer_level(folder, header, netlist, level):
+    edit = (r"^\.param lo=\S+", f".param lo={level}", "LO level")
+    run_folder = folder / f"mixer_{level}"
+    bench.run(run_folder, "model_mixer.sp", bench.compose("model_mixer.sp", header, netlist, (edit,)))
+    return read_mixer_level(run_folder / "model_mixer.txt")
+
+
+def _front_end(folder, header, netlist):
+    log = bench.run(folder / "front_end", "model_rf.sp", bench.compose("model_rf.sp", header, netlist))
+    return read_front_end(log)
+
+
+def _hybrid(folder, header, netlist):
+    log = bench.run(folder / "hybrid", "model_hybrid.sp", bench.compose("model_hybrid.sp", header, netlist))
+    return read_hybrid(log)
+
+
+def submit_blocks(pool, folder, header, netlist, corner=True):
+    """Queue the model's block runs under one header; returns a function that collects them.
+
+    The nominal set is the hybrids, and the LO drive and cores at each drive
+    code. The corner set adds the two mixer levels and the front end.
+    """
+    hybrid = pool.submit(_hybrid, folder, header, netlist)
+    chains = {code: pool.submit(_drive_and_cores, folder, header, netlist, code) for code in DRIVE_CODES}
+    if corner:
+        levels = [pool.submit(_mixer_level, folder, header, netlist, level) for level in MIXER_LEVELS]
+        front_end = pool.submit(_front_end, folder, header, netlist)
+
+    def collect():
+        runs = {code: chain.result() for code, chain in chains.items()}
+        blocks = Blocks(hybrid=hybrid.result(),
+                        drives={code: run[0] for code, run in runs.items()},
+                        cores={code: run[1] for code, run in runs.items()})
+        if corner:
+            blocks.levels = [level.result() for level in levels]
+            blocks.front_end = front_end.result()
+        return blocks
+
+    return collect
+
+
+def figures(nominal, corner):
+    """The model's figures at a corner, with the pair chosen from the nominal blocks."""
+    code_a, code_b = choose(nominal)
+    result = {"code_a": code_a, "code_b": code_b, **pair_figures(corner, code_a, code_b)}
+    result["lna_gain_db"] = corner.front_end.lna_gain_db
+    result["lna_nf_db"] = corner.front_end.lna_nf_db
+    result["nf_db"] = noise_figure_db(corner.front_end, min(result["gain_i_db"], result["gain_q_db"]))
+    result["core_offset_deg"] = core_offset(corner, code_a, code_b)
+    for code, cores in sorted(corner.cores.items()):
+        result[f"core_offset_deg_c{code}"] = cores.offset_deg
     for code in CODES:
-        result[f"quad_deg_c{code}"] = quadrature(hybrid, lo_path, code, code)
+        result[f"quad_deg_c{code}"] = quadrature(corner, code, code)
     return result
 
 
@@ -284,14 +410,16 @@ def main():
     except (bench.BenchError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
+    pool = ThreadPoolExecutor(max_workers=BLOCK_WORKERS)
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            nominal = pool.submit(block_runs, folder / "nominal", nominal_header, netlist, False)
-            corner = pool.submit(block_runs, folder / "corner", header, netlist, True)
-            result = figures(nominal.result(), corner.result())
+        nominal = submit_blocks(pool, folder / "nominal", nominal_header, netlist, corner=False)
+        corner = submit_blocks(pool, folder / "corner", header, netlist)
+        result = figures(nominal(), corner())
     except (bench.BenchError, ModelError, phase.RecordError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        pool.shutdown(cancel_futures=True)
 
     for name, value in result.items():
         if isinstance(value, int):

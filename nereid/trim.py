@@ -16,6 +16,7 @@ SEARCH_RF_FREQ = "30.5e9"
 SEARCH_IF_FREQ = 500e6
 SEARCH_STOP = 5e-9
 SEARCH_TRAN = "tran 0.5p $record_stop 0 1p"
+MODEL_WORKERS = 2
 
 
 class TrimError(RuntimeError):
@@ -113,6 +114,32 @@ def run_channel(folder, header, netlist, code_a, code_b, search=False):
     return figures
 
 
+def model_checks(nominal, held, search_runs, code_a, code_b, held_quadrature):
+    """The model against the transistors: at the search's own runs and at the held pair.
+
+    The search runs and the nominal blocks share 2.5 V and 27 C; the held run
+    and the held blocks the corner's own supply and temperature.
+    """
+    result = {}
+    worst = 0.0
+    labels = {(0, 0): "low", pair(LAST_STEP): "high"}
+    for codes, error in sorted(search_runs.items()):
+        predicted = model.quadrature(nominal, *codes)
+        worst = max(worst, abs(predicted - (90.0 + error)))
+        label = labels.get(codes, "mid")
+        if label == "mid":
+            result["search_mid_step"] = sum(codes)
+        result[f"search_{label}_deg"] = 90.0 + error
+        result[f"model_{label}_deg"] = predicted
+    result["model_search_error_deg"] = worst
+    result["model_code_a"], result["model_code_b"] = model.choose(nominal)
+    predicted = model.quadrature(held, code_a, code_b)
+    result["model_quadrature_deg"] = predicted
+    result["model_error_deg"] = abs(predicted - held_quadrature)
+    result["model_image_rejection_db"] = model.pair_figures(held, code_a, code_b)["image_rejection_db"]
+    return result
+
+
 def main():
     try:
         folder, header, nominal, netlist = bench.command_paths()
@@ -127,50 +154,52 @@ def main():
               file=sys.stderr)
         return figures["quadrature_deg"] - 90.0
 
-    # The two end codes do not depend on each other, so they run side by side.
+    # The model's blocks run beside the search, under the search's header and
+    # the held run's. Each deck draws the kit's mismatch in its own instance
+    # order, so in a mismatch sample the blocks would not hold the channel's
+    # sample, and the model is left out there.
+    mismatch = bench.is_mismatch_sample(header.read_text())
+    channel_pool = ThreadPoolExecutor(max_workers=2)
+    model_pool = ThreadPoolExecutor(max_workers=MODEL_WORKERS)
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            ends = {pair(step): pool.submit(run_search, *pair(step)) for step in (0, LAST_STEP)}
+        ends = {pair(step): channel_pool.submit(run_search, *pair(step)) for step in (0, LAST_STEP)}
+        if not mismatch:
+            nominal_blocks = model.submit_blocks(model_pool, folder / "model_nominal", nominal, netlist,
+                                                 corner=False)
+            held_blocks = model.submit_blocks(model_pool, folder / "model", header, netlist)
 
-            def measure(code_a, code_b):
-                if (code_a, code_b) in ends:
-                    return ends[(code_a, code_b)].result()
-                return run_search(code_a, code_b)
+        def measure(code_a, code_b):
+            if (code_a, code_b) in ends:
+                return ends[(code_a, code_b)].result()
+            return run_search(code_a, code_b)
 
-            chosen, _, _ = search(measure)
+        chosen, _, search_runs = search(measure)
 
         # The register shifts the pair in, and its pins set the held run's
         # codes, so the code that it loads is the code that the hybrids see.
         code_a, code_b = logic.shift(*chosen, folder / "trim_reg")
-
-        # The model's blocks run under the held run's own header beside it. Each
-        # deck draws the kit's mismatch in its own instance order, so in a
-        # mismatch sample the blocks would not hold the channel's sample, and
-        # the model is left out there.
-        if bench.is_mismatch_sample(header.read_text()):
-            held = run_channel(folder / "held", header, netlist, code_a, code_b)
-            predicted = None
+        held = run_channel(folder / "held", header, netlist, code_a, code_b)
+        if mismatch:
+            checks = {}
             print("trim: the model is left out of a mismatch sample", file=sys.stderr)
         else:
-            with ThreadPoolExecutor(max_workers=2) as pool:
-                held_run = pool.submit(run_channel, folder / "held", header, netlist, code_a, code_b)
-                blocks = pool.submit(model.block_runs, folder / "model", header, netlist, False)
-                held = held_run.result()
-                predicted = model.quadrature(blocks.result()["hybrid"], blocks.result()["lo_path"],
-                                             code_a, code_b)
+            checks = model_checks(nominal_blocks(), held_blocks(), search_runs, code_a, code_b,
+                                  held["quadrature_deg"])
     except (TrimError, phase.RecordError, logic.LogicError, bench.BenchError,
             model.ModelError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    finally:
+        channel_pool.shutdown(cancel_futures=True)
+        model_pool.shutdown(cancel_futures=True)
 
     print(f"code_a = {code_a}")
     print(f"code_b = {code_b}")
     print(f"quadrature_deg = {held['quadrature_deg']:.4f}")
     print(f"phase_error_deg = {held['phase_error_deg']:.4f}")
     print(f"imbalance_db = {held['imbalance_db']:.4f}")
-    if predicted is not None:
-        print(f"model_quadrature_deg = {predicted:.4f}")
-        print(f"model_error_deg = {abs(predicted - held['quadrature_deg']):.4f}")
+    for name, value in checks.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 

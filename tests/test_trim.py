@@ -152,7 +152,9 @@ def test_search_deck_needs_each_line_once(tmp_path, monkeypatch, missing):
 
 
 def fake_main_runs(tmp_path, monkeypatch, register=lambda a, b: (a, b), model_quadrature=90.6,
-                   header_text=".temp 125\n.param vdd=2.375\n"):
+                   model_offset=0.0, header_text=".temp 125\n.param vdd=2.375\n"):
+    """A search on a known curve, and a model that reads model_quadrature at every pair
+    at the corner and the channel's own curve plus model_offset at 2.5 V and 27 C."""
     header = tmp_path / "header.spice"
     header.write_text(header_text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -166,38 +168,71 @@ def fake_main_runs(tmp_path, monkeypatch, register=lambda a, b: (a, b), model_qu
         error = (curve[code_a] + curve[code_b]) / 2
         return {"quadrature_deg": 90.0 + error, "phase_error_deg": abs(error), "imbalance_db": 0.2}
 
-    def fake_blocks(folder, used_header, netlist, corner=True):
+    def fake_blocks(pool, folder, used_header, netlist, corner=True):
         calls.append((folder.name, used_header.name, corner))
-        return {"hybrid": "hybrid", "lo_path": "lo_path"}
+        return lambda: folder.name
+
+    def fake_quadrature(blocks, code_a, code_b):
+        if blocks == "model":
+            return model_quadrature
+        return 90.0 + (curve[code_a] + curve[code_b]) / 2 + model_offset
 
     monkeypatch.setattr(trim, "run_channel", fake_run)
     monkeypatch.setattr(trim.logic, "shift", lambda a, b, folder: register(a, b))
-    monkeypatch.setattr(trim.model, "block_runs", fake_blocks)
-    monkeypatch.setattr(trim.model, "quadrature", lambda hybrid, lo_path, a, b: model_quadrature)
+    monkeypatch.setattr(trim.model, "submit_blocks", fake_blocks)
+    monkeypatch.setattr(trim.model, "quadrature", fake_quadrature)
+    monkeypatch.setattr(trim.model, "pair_figures", lambda blocks, a, b: {"image_rejection_db": 41.0})
     return calls
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
 def test_main_runs_the_search_then_holds_the_pair(tmp_path, monkeypatch, capsys):
     calls = fake_main_runs(tmp_path, monkeypatch)
     assert trim.main() == 0
-    printed = capsys.readouterr().out
-    assert "code_a = 4" in printed and "code_b = 3" in printed     # 0.25 deg against -0.4 at (3, 3)
+    printed = printed_figures(capsys)
+    assert (printed["code_a"], printed["code_b"]) == ("4", "3")    # 0.25 deg against -0.4 at (3, 3)
     searches = [call for call in calls if call[0].startswith("search")]
     assert {call[1:3] for call in searches[:2]} == {(0, 0), (7, 7)}
     assert all(call[3] and call[4] == "nominal_header.spice" for call in searches)
     assert ("held", 4, 3, False, "header.spice") in calls
-    assert ("model", "header.spice", False) in calls
+    assert ("model", "header.spice", True) in calls
+    assert ("model_nominal", "nominal_header.spice", False) in calls
     # held at 90.25 deg, model at 90.6 deg
-    assert "model_error_deg = 0.3500" in printed
+    assert printed["model_error_deg"] == "0.3500"
+    assert printed["model_image_rejection_db"] == "41.0000"
+
+
+def test_main_judges_the_model_at_the_searchs_own_runs(tmp_path, monkeypatch, capsys):
+    fake_main_runs(tmp_path, monkeypatch, model_offset=-0.7)
+    assert trim.main() == 0
+    printed = printed_figures(capsys)
+    assert float(printed["search_low_deg"]) == pytest.approx(86.0)
+    assert float(printed["model_low_deg"]) == pytest.approx(85.3)
+    assert float(printed["search_high_deg"]) == pytest.approx(94.5)
+    # codes 0 and 7 put the zero at half step 6.8, so the third run is (4, 3)
+    assert printed["search_mid_step"] == "7"
+    assert float(printed["model_mid_deg"]) == pytest.approx(89.55)
+    assert float(printed["model_search_error_deg"]) == pytest.approx(0.7)
+    # the model's own choice moves with its error: 89.55 at (4, 3), 90.2 at (4, 4)
+    assert (printed["model_code_a"], printed["model_code_b"]) == ("4", "4")
+
+
+def test_main_takes_the_worst_search_run_of_either_sign(tmp_path, monkeypatch, capsys):
+    fake_main_runs(tmp_path, monkeypatch, model_offset=0.45)
+    assert trim.main() == 0
+    assert float(printed_figures(capsys)["model_search_error_deg"]) == pytest.approx(0.45)
 
 
 def test_main_holds_the_codes_that_the_register_loads(tmp_path, monkeypatch, capsys):
     calls = fake_main_runs(tmp_path, monkeypatch, register=lambda a, b: (b, a), model_quadrature=89.0)
     assert trim.main() == 0
-    printed = capsys.readouterr().out
-    assert "code_a = 3" in printed and "code_b = 4" in printed
+    printed = printed_figures(capsys)
+    assert (printed["code_a"], printed["code_b"]) == ("3", "4")
     assert ("held", 3, 4, False, "header.spice") in calls
-    assert "model_error_deg = 1.2500" in printed
+    assert printed["model_error_deg"] == "1.2500"
 
 
 def test_main_fails_when_the_register_fails(tmp_path, monkeypatch, capsys):
@@ -208,14 +243,28 @@ def test_main_fails_when_the_register_fails(tmp_path, monkeypatch, capsys):
     assert "unknown bits" in capsys.readouterr().err
 
 
+def test_main_fails_when_a_model_block_fails(tmp_path, monkeypatch, capsys):
+    fake_main_runs(tmp_path, monkeypatch)
+
+    def broken(pool, folder, used_header, netlist, corner=True):
+        def collect():
+            raise trim.model.ModelError("model_cores.txt has 8 columns, 10 expected")
+        return collect
+
+    monkeypatch.setattr(trim.model, "submit_blocks", broken)
+    assert trim.main() == 1
+    assert "10 expected" in capsys.readouterr().err
+
+
 def test_main_leaves_the_model_out_of_a_mismatch_sample(tmp_path, monkeypatch, capsys):
     sample = "* tt sample 3\n.lib /kit/cornerHBT.lib hbt_typ_mismatch\n.temp 27\n"
     calls = fake_main_runs(tmp_path, monkeypatch, header_text=sample)
     assert trim.main() == 0
-    printed = capsys.readouterr().out
-    assert "phase_error_deg = 0.2500" in printed and "model_error_deg" not in printed
+    printed = printed_figures(capsys)
+    assert printed["phase_error_deg"] == "0.2500"
+    assert not [name for name in printed if name.startswith("model")]
     assert ("held", 4, 3, False, "header.spice") in calls
-    assert not [call for call in calls if call[0] == "model"]
+    assert not [call for call in calls if call[0].startswith("model")]
 
 
 def test_mismatch_sample_is_told_by_its_libraries():
