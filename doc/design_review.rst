@@ -6,7 +6,7 @@ specification, the plan and its locked rows. They worked concrete cases through 
 hand arithmetic and reported only faults they could show. A second reading of the plan
 and the specification added three cases (R1 to R3 below), and the simulations of the
 channel and of the drawn mixer cores two more (R4 and R5), the model and the trim register two more (R6 and R7), the crossing runs two more (R8 and R9), and the bias tree's step bench one more (R10). Rows 11, 12 and 14 come from a
-review of the built channel, R11 from a trim of the slow corner with its mismatch samples, and rows 21 and 23 to 28 from a review of the split bias (finding 22 belongs to the model). The table keeps each case
+review of the built channel, R11 from a trim of the slow corner with its mismatch samples, and rows 21 and 23 to 28 from a review of the split bias, and row 22 with R12 and R13 from a review of the model. The table keeps each case
 with its severity, what was done about it, and the test or run that covers it now.
 
 .. list-table::
@@ -138,9 +138,12 @@ with its severity, what was done about it, and the test or run that covers it no
        with 50 ohm in place of the LNA the model still missed by up to 2.3 deg at
        ff_cold. Found by the model.
      - serious
-     - The model's LO path run holds the buffer, both hybrids, the cores and the LNA at
-       code 4, and the model adds the offset that it measures to the hybrids' quadrature.
-     - ``model`` bench (``mixer_offset_deg`` at every corner), row ``model_agreement``
+     - First the model's LO path run held the whole channel at code 4, which made its
+       row pass by construction (R12). Now the LO drive run gives each core's pin
+       waveform without the RF path, and the cores run replays it with the LNA in front,
+       at codes 0, 4 and 7.
+     - ``model`` bench (``core_offset_deg_c0``, ``_c4``, ``_c7`` at every corner), rows
+       ``model_agreement`` and ``model_search_agreement``
    * - R7
      - A register that loads its word in the wrong bit order would set codes that the
        search did not choose, and the trim rows would judge the wrong pair.
@@ -223,6 +226,36 @@ with its severity, what was done about it, and the test or run that covers it no
        I or Q pins miss its name by more than 2 %.
      - ``mixer_lo`` at every corner (row ``mixer_lo_slope``, figure
        ``lo_pin_error_pct``), ``tests/test_mixer.py``
+   * - 22
+     - The model holds the code-4 offset at every code. At ff, 2.5 V and 27 C the
+       transistor search read 88.26, 93.45 and 89.94 deg at (0, 0), (7, 7) and (3, 2),
+       and the model 86.84, 94.04 and 89.37 deg, up to 1.42 deg off, because the cores'
+       offset moved from +3.39 to +0.89 deg between codes 0 and 7.
+     - serious
+     - The cores' offset, the buffer outputs and the large-signal correction of the
+       hybrids' AC transfers come from runs at codes 0, 4 and 7 on both hybrids, taken
+       between them along the half steps.
+     - ``trim`` at every corner (row ``model_search_agreement``, 1 deg, at the search's
+       own runs), ``tests/test_model.py`` (offset and correction along the half steps)
+   * - R12
+     - ``model_agreement`` passed by construction. The model's LO path run was the whole
+       channel at code 4 under the held run's own header, so wherever the trim held code
+       4 the row compared the channel with itself on a shorter record.
+     - serious
+     - No model run holds the whole channel or the LNA, buffer, hybrids and mixer
+       together. The LO drive run has no RF path, and the cores run has no buffer or
+       hybrid.
+     - ``trim`` at every corner (rows ``model_agreement`` and
+       ``model_search_agreement``), ``tests/test_trim.py``
+   * - R13
+     - The planted trim-bank fault was said to move the model's image rejection, and no
+       run showed it.
+     - minor
+     - ``records/faults/run.sh`` runs the model bench with and without a planted fault.
+       With ``tests/faults/trim_bank.patch`` at tt the model chooses (6, 5) in place of
+       (4, 4) and its image rejection falls from 60.74 to 47.20 dB.
+     - ``records/faults/run.sh tests/faults/trim_bank.patch tt``, recorded in the
+       README; the fault itself is caught by ``trim_step_evenness`` in CI
    * - 23
      - The LO buffer's second harmonic reaches the quad bases as common mode and sets
        most of the cores' offset. It cancels the hybrids' passive-corner error only

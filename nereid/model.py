@@ -399,6 +399,10 @@ def figures(nominal, corner):
     result["core_offset_deg"] = core_offset(corner, code_a, code_b)
     for code, cores in sorted(corner.cores.items()):
         result[f"core_offset_deg_c{code}"] = cores.offset_deg
+    for code, drive in sorted(corner.drives.items()):
+        small_i, small_q = small_signal_lo(corner, code, code)
+        result[f"ac_lo_error_deg_c{code}"] = phase.wrap(
+            math.degrees(cmath.phase(small_q / small_i) - cmath.phase(drive.lo_q / drive.lo_i)))
     for code in CODES:
         result[f"quad_deg_c{code}"] = quadrature(corner, code, code)
     return result

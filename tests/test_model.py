@@ -368,6 +368,7 @@ def test_main_chooses_at_nominal_and_evaluates_at_the_corner(header, monkeypatch
         if corner:
             assert used_header == header
             data = blocks(corner_errors, offsets=(0.4, 0.0, -0.3), levels=levels, front=front_end())
+            data.drives[7] = drive(7, data.hybrid, turn=-0.8)
         else:
             assert used_header.name == "nominal_header.spice"
             assert ".temp 27" in used_header.read_text()
@@ -386,6 +387,9 @@ def test_main_chooses_at_nominal_and_evaluates_at_the_corner(header, monkeypatch
     assert float(printed["image_rejection_db"]) == pytest.approx(
         model.image_rejection_db(1.15, 0.0), abs=0.2)
     assert float(printed["quad_deg_c0"]) == pytest.approx(88.4, abs=0.05)
+    # full drive at code 7 reads 0.8 deg below the AC transfers
+    assert float(printed["ac_lo_error_deg_c7"]) == pytest.approx(0.8, abs=1e-3)
+    assert float(printed["ac_lo_error_deg_c0"]) == pytest.approx(0.0, abs=1e-3)
 
 
 def test_main_fails_on_a_failed_block(header, monkeypatch, capsys):

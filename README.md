@@ -107,24 +107,31 @@ The search runs only rank the codes, so they are short: RF at 30.5 GHz gives a 5
 
 ## Model
 
-`nereid/model.py` predicts the channel's quadrature, gains, image rejection and noise figure at every code pair from four block runs at the corner, and the `model` bench prints them. Its equations:
+`nereid/model.py` predicts the channel's quadrature, gains, image rejection and noise figure at every code pair from block runs at the corner, and the `model` bench prints them. No block run holds the whole channel. The LO path runs without the RF path, and the cores see the LO path only through the waveforms at their pins, which a second run replays on ideal sources with the LNA in front. Its equations:
 
-- The LO at each core is the sum of the two hybrids' outputs, L_I = U+ h_A,loi(a) - U- h_B,loi(b) and L_Q = U+ h_A,loq(a) - U- h_B,loq(b). U+ and U- are the 30 GHz phasors at the buffer outputs, and h are each hybrid's port voltages over its input voltage at code a or b, with the other hybrid at code 4.
-- The quadrature is arg(L_Q / L_I) plus the cores' own offset, which is the IF quadrature less the LO quadrature of the LO path run.
-- Each gain is the LO path run's gain at code 4, moved along the mixer's slope by the change of that core's LO level in dB, and from 500 MHz to 100 MHz by the IF load's response.
+- The LO at each core is the sum of the two hybrids' outputs, L_I = U+ h_A,loi(a) - U- h_B,loi(b) and L_Q = U+ h_A,loq(a) - U- h_B,loq(b). U+ and U- are the 30 GHz phasors at the buffer outputs, each at its own hybrid's code, and h are each hybrid's port voltages over its input voltage at code a or b, with the other hybrid at code 4.
+- The AC run loads the ports with the quads at balance, where they take more than their average over the LO cycle, so its transfers read the LO quadrature 0.43, 0.63 and 0.78 deg high at codes 0, 4 and 7 at tt (run `build/i17/model_tt` of the first cut, `signoff sim signoff/nereid.toml model --corner tt`). Each core's L is therefore scaled by the ratio of the LO drive run's pin fundamental to the AC value.
+- The quadrature is arg(L_Q / L_I) plus the cores' own offset, the cores run's IF quadrature less the LO quadrature at its pins.
+- Terms that move with the code come from runs at codes 0, 4 and 7 on both hybrids. U+ and U- are taken between those codes at their own hybrid's code, and the scale ratios and the cores' offset in A + B, the half-step count of the search.
+- Each gain is the cores run's gain at code 4, moved along the mixer's slope by the change of that core's LO level in dB, and from 500 MHz to 100 MHz by the IF load's response.
 - The image rejection of an ideal IF quadrature combiner is 10 log10((1 + g^2 + 2g cos e)/(1 + g^2 - 2g cos e)), with g the I/Q amplitude ratio and e the phase error.
 - The noise figure is an estimate from `.noise`. The LNA's noise factor, from `.noise` with the mixer as its load, is added to the mixer's IF output noise with the quads at rest, referred to the 100 ohm source through the conversion gain. ngspice has no periodic noise analysis, so the switching's noise folding is not in it.
 
 | Block run | Deck | Analysis | Gives |
 |---|---|---|---|
 | Hybrids | `benches/model_hybrid.sp` | AC at 30 GHz, buffer, both hybrids and the mixer as loads, each hybrid stepped through codes 0 to 7 | h for both hybrids at every code |
-| LO path | `benches/model_lo.sp` | transient, buffer, both hybrids at code 4, the mixer and the LNA, RF at 30.5 GHz, 5 ns at a 0.4 ps step | U+ and U-, the cores' offset, the gains at code 4 |
+| LO drive | `benches/model_lo.sp` | transient, buffer into both hybrids with the mixer as load and no RF, codes 0, 4 and 7 on both hybrids, 2 ns at a 0.4 ps step | U+ and U-, each pin's DC and first five harmonics |
+| Cores | `benches/model_cores.sp` | transient, LNA and mixer with RF at 30.5 GHz, each LO pin held at the LO drive run's waveform, the same three codes, 5 ns at a 0.4 ps step | the cores' offset and the gains |
 | Mixer | `benches/model_mixer.sp` | transient of the mixer alone at 0.3 and 0.4 V of LO | the gain's slope against LO level for each core |
 | Front end | `benches/model_rf.sp` | `.noise` at 30 GHz and 100 MHz, AC | LNA noise figure and gain, mixer IF noise, IF load at 100 and 500 MHz |
 
-The model follows the production procedure. For each process corner it chooses the pair from the hybrid and LO path runs at 2.5 V and 27 C without mismatch, among the same half steps as the transistor search, and then evaluates that pair with the corner's own runs. The trim bench runs the hybrid and LO path blocks under the held run's own header beside it and prints `model_error_deg`, the absolute difference of the model's and the transistors' signed quadrature at the transistors' chosen pair. It leaves the model out of a mismatch sample, because each deck draws the kit's mismatch in its own instance order, so the model's blocks would hold a different sample from the channel's. In run D (commit 0b3f0ee), before this was done, the model missed the samples' quadrature by 0.02 to 1.12 deg, against 0.01 to 0.31 deg at the corners.
+The model follows the production procedure. For each process corner it chooses the pair from the hybrid, LO drive and cores runs at 2.5 V and 27 C without mismatch, among the same half steps as the transistor search, and then evaluates that pair with the corner's own runs.
 
-The cores add their own quadrature offset to the LO quadrature at the quads. With the split bias and before the harmonic traps it read -5.1 deg at ss_hot to +1.7 deg at ff_cold at code 4, and in run I it reads -0.30 to +0.48 deg. `records/offset/run.sh` takes it apart by replaying each corner's pin waveforms on ideal sources: most of it is the LO buffer's second harmonic, which both hybrids pass to the quad bases as common mode, more at the near-end (loq) ports, and the rest comes from the odd harmonics, the I/Q level difference (3.5 to 5.9 deg/dB) and a coupling of the LO quadrature error through the transconductor bases that the two cores share. It depends on the LO drive, not on the cores' own corner, and it moves with the trim code by up to 2.5 deg between codes 0 and 7. The LO path run is therefore the whole channel at code 4 with a short record, and the model's own part is the code dependence of the hybrids, the gain slope, the image rejection and the noise (see the design failures). Holding the code-4 offset at every code is the model's largest approximation away from code 4.
+The trim bench runs the same blocks beside its channel runs and judges the model twice. Under the search's header it prints the model's quadrature at each of the search's own runs (`model_low_deg`, `model_mid_deg` and `model_high_deg` beside `search_low_deg` and the others) and the worst difference, `model_search_error_deg`, which the project row `model_search_agreement` holds to 1 deg. Under the held run's header it prints `model_error_deg` at the transistors' chosen pair (row `model_agreement`) and `model_image_rejection_db`, the model's image rejection at that pair, beside the model bench's own at its own pair. It also prints the model's own choice (`model_code_a`, `model_code_b`). The model is left out of a mismatch sample, because each deck draws the kit's mismatch in its own instance order, so the model's blocks would hold a different sample from the channel's. In run D (commit 0b3f0ee), before this was done, the model missed the samples' quadrature by 0.02 to 1.12 deg, against 0.01 to 0.31 deg at the corners.
+
+The cores add their own quadrature offset to the LO quadrature at the quads. With the split bias and before the harmonic traps it read -5.1 deg at ss_hot to +1.7 deg at ff_cold at code 4. `records/offset/run.sh` takes it apart by replaying each corner's pin waveforms on ideal sources: most of it was the LO buffer's second harmonic, which both hybrids pass to the quad bases as common mode, more at the near-end (loq) ports, and the rest comes from the odd harmonics, the I/Q level difference (3.5 to 5.9 deg/dB) and a coupling of the LO quadrature error through the transconductor bases that the two cores share. It depends on the LO drive, not on the cores' own corner, which is why the cores run replays the pins and why its LNA stays in front. With the traps it still moves with the code, from -0.37 to +1.24 deg between codes 0 and 7 at tt in the first cut's run above.
+
+Before this split, the model's LO path run was the whole channel at code 4, so `model_agreement` compared the channel with itself wherever the trim chose code 4 (see the design failures).
 
 ## Trim register
 
@@ -152,9 +159,9 @@ The testbench `tb/trim_reg_tb.sv` checks the register against a reference model 
 
 ## Run time
 
-One channel run with the extracted cores takes 236 s of user CPU at tt at its 0.4 ps step, and the trim bench 480 s (`make cputime CPU_CORNERS=tt` on commit b7ea989, with two other runs on the 8-core machine). The device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve. That is still well over the plan's 90 s, which is listed as open. The traps and the unit tails had taken one channel run to 378 s at the 0.2 ps step, and the landed CI of commit c88deba to 5091 s. Tail degenerations as one rppd several units wide, ten Nx=3 mixer tail units in place of thirty Nx=1, and the 0.4 ps step brought it back (see the design failures).
+One channel run with the extracted cores takes 222 s of user CPU at tt at its 0.4 ps step, and the trim bench with the model's blocks beside it 684 s in 338 s of wall time (`make cputime CPU_CORNERS=tt` on commit 076080c). The device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve. That is still well over the plan's 90 s, which is listed as open. The traps and the unit tails had taken one channel run to 378 s at the 0.2 ps step, and the landed CI of commit c88deba to 5091 s. Tail degenerations as one rppd several units wide, ten Nx=3 mixer tail units in place of thirty Nx=1, and the 0.4 ps step brought it back (see the design failures).
 
-The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.4 ps step, beside the model's hybrid and LO path blocks. The model bench runs six blocks side by side, the bias step bench takes about 25 s a corner, and the trim register's flow takes about a minute. Run I, the whole CI on a clean clone of commit 00cc121, took 1371 s on 8 cores against the 30 minute aim. It has not been timed on a 2-core machine, where we would expect well over an hour.
+The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.4 ps step, with the model's blocks for both headers two at a time beside them. The model bench runs its seventeen block runs three at a time, the bias step bench takes about 25 s a corner, and the trim register's flow takes about a minute. Run I, the whole CI on a clean clone of commit 00cc121, took 1371 s on 8 cores against the 30 minute aim. It has not been timed on a 2-core machine, where we would expect well over an hour.
 
 ## Mixer core layout
 
@@ -179,7 +186,7 @@ Each is a patch applied to a copy of the project by `signoff run`, and must make
 |---|---|---|
 | `fault_lna_match` | `tests/faults/lna_match.patch`, LNA degeneration coils at 6.2 pH in place of 62 pH | row `input_match` on `lna_sp` |
 | `fault_layout_lo_swap` | `tests/faults/layout_lo_swap.patch`, the layout script exchanges the Q core's LO wires | LVS of `iq_mixer_core` |
-| `fault_trim_bank` | `tests/faults/trim_bank.patch`, the bit 1 capacitors of cell 2's bank drawn at the MSB's size | row `trim_step_evenness` on `hybrid_ac`; it also moves the model's image rejection |
+| `fault_trim_bank` | `tests/faults/trim_bank.patch`, the bit 1 capacitors of cell 2's bank drawn at the MSB's size | row `trim_step_evenness` on `hybrid_ac`; it also moves the model's image rejection at tt from 60.74 to 47.20 dB, and its choice from (4, 4) to (6, 5) (`records/faults/run.sh tests/faults/trim_bank.patch tt` on commit 076080c) |
 | `fault_trim_reg_order` | `tests/faults/trim_reg_order.patch`, the shift register moves the other way, so every word loads bit-reversed | row `logic_bench` on `trim_logic` |
 
 A slip of the coils to 26 pH (two digits exchanged) was tried first. It still meets the row, at -10.04 dB at ss_hot against -10 dB, so the check is right to pass it, and the 6.2 pH slip was taken instead.
