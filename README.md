@@ -186,7 +186,7 @@ Each is a patch applied to a copy of the project by `signoff run`, and must make
 |---|---|---|
 | `fault_lna_match` | `tests/faults/lna_match.patch`, LNA degeneration coils at 6.2 pH in place of 62 pH | row `input_match` on `lna_sp` |
 | `fault_layout_lo_swap` | `tests/faults/layout_lo_swap.patch`, the layout script exchanges the Q core's LO wires | LVS of `iq_mixer_core` |
-| `fault_trim_bank` | `tests/faults/trim_bank.patch`, the bit 1 capacitors of cell 2's bank drawn at the MSB's size | row `trim_step_evenness` on `hybrid_ac`; it also moves the model's image rejection at tt from 60.74 to 47.20 dB, and its choice from (4, 4) to (6, 5) (`records/faults/run.sh tests/faults/trim_bank.patch tt` on commit 076080c) |
+| `fault_trim_bank` | `tests/faults/trim_bank.patch`, the bit 1 capacitors of cell 2's bank drawn at the MSB's size | row `trim_step_evenness` on `hybrid_ac`; it also moves the model's image rejection at tt from 60.74 to 47.20 dB, and its choice from (4, 4) to (6, 5) (`records/faults/run.sh tests/faults/trim_bank.patch tt` on commit d864fcd) |
 | `fault_trim_reg_order` | `tests/faults/trim_reg_order.patch`, the shift register moves the other way, so every word loads bit-reversed | row `logic_bench` on `trim_logic` |
 
 A slip of the coils to 26 pH (two digits exchanged) was tried first. It still meets the row, at -10.04 dB at ss_hot against -10 dB, so the check is right to pass it, and the 6.2 pH slip was taken instead.
