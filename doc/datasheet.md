@@ -38,9 +38,9 @@ Every figure below is read from the sign-off runs listed under Sign-off runs. A 
 | `input_match` | Differential input S11 at 30 GHz referred to 100 ohm, from .sp, schematic (dB) | -47.42 | -16.92 | -25.49 | -16 | -16 at ff_cold | at most -10 dB | met | schematic (`lna_sp.s11_db`) | nereid |
 | `lna_stability` | Least stability factor mu of the LNA from 1 to 100 GHz, from .sp | 1.166 | 1.166 | 1.167 | 1.166 | 1.166 at ff_cold | at least 1 | met | schematic (`lna_sp.mu_min`) | nereid |
 | `supply_power` | Supply power of the whole channel, both supplies, from a transient (mW) | 65.18 |  |  |  | 65.18 at tt | at most 82 mW | met | extracted layout (`channel.power_mw`) | nereid |
-| `image_rejection` | Image rejection on the model after trim, ideal IF quadrature combiner (dB) | 55.15 | 55.26 | 44.72 | 53.75 | 44.72 at ss_cold | at least 22 dB | met | model (`model.image_rejection_db`) | nereid |
-| `image_rejection_stretch` | Image rejection on the model after trim (stretch) (dB) | 55.15 | 55.26 | 44.72 | 53.75 | 44.72 at ss_cold | at least 30 dB (stretch) | met (stretch) | model (`model.image_rejection_db`) | nereid |
-| `model_agreement` | Model against transistors, phase error after trim (deg) | 0.662 | 0.4735 | 0.62 | 0.5195 | 0.662 at tt | at most 1 deg | met | model against extracted layout (`trim.model_error_deg`) | nereid |
+| `image_rejection` | Image rejection on the model after trim, ideal IF quadrature combiner (dB) | 60.74 | 48.65 | 45.58 | 45.12 | 45.12 at ff_cold | at least 22 dB | met | model (`model.image_rejection_db`) | nereid |
+| `image_rejection_stretch` | Image rejection on the model after trim (stretch) (dB) | 60.74 | 48.65 | 45.58 | 45.12 | 45.12 at ff_cold | at least 30 dB (stretch) | met (stretch) | model (`model.image_rejection_db`) | nereid |
+| `model_agreement` | Model against transistors, phase error after trim (deg) | 0.0036 | 0.0479 | 0.0093 | 0.0002 | 0.0479 at ss_hot | at most 1 deg | met | model against extracted layout (`trim.model_error_deg`) | nereid |
 | `logic_bench` | Failures of the self-checking trim register bench | 0 |  |  |  | 0 at tt | at most 0 | met | RTL simulation (`trim_logic.failures`) | nereid |
 | `logic_reset` | Unknown output bits after reset in Icarus | 0 |  |  |  | 0 at tt | at most 0 | met | RTL simulation (`trim_logic.unknown_after_reset`) | nereid |
 | `logic_setup_slack` | Worst setup slack of the routed trim register, slow and fast (ns) | 15.12 |  |  |  | 15.12 at tt | at least 0 ns | met | routed layout (`trim_flow.setup_slack_ns`) | nereid |
@@ -59,6 +59,7 @@ Every figure below is read from the sign-off runs listed under Sign-off runs. A 
 | `trim_step_evenness` | Largest over smallest quadrature step of the trim code, codes 0 to 7 | 1.13 | 1.143 | 1.144 | 1.107 | 1.144 at ss_cold | at most 1.2 | met | schematic (`hybrid_ac.step_ratio`) | nereid |
 | `trim_split_change` | Change of the hybrid's split over the trim codes 0 to 7 (dB) | 0.1 | 0.06 | 0.02 | 0.16 | 0.16 at ff_cold | at most 0.25 dB | met | schematic (`hybrid_ac.split_change_db`) | nereid |
 | `mixer_lo_slope` | Slope of the mixer's IF gain against LO amplitude between 0.2 and 0.28 V peak differential (dB/dB) | 0.0982 | 0.2242 | 0.0938 | 0.0058 | 0.2242 at ss_hot | at most 0.25 dB/dB | met | extracted layout (`mixer_lo.lo_slope_db_per_db`) | nereid |
+| `model_search_agreement` | Model against transistors at the trim search's own runs, codes (0, 0), (7, 7) and the half step between, 2.5 V and 27 C (deg) | 0.0754 | 0.083 | 0.083 | 0.0428 | 0.083 at ss_hot | at most 1 deg | met | model against extracted layout (`trim.model_search_error_deg`) | nereid |
 
 ### iq_mixer_core
 
@@ -72,23 +73,27 @@ The model's figures at each corner. A figure reads not run where the model bench
 
 | Figure | Description | tt | ss_hot | ss_cold | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|
-| `model.quad_deg_c0` | Channel quadrature, both hybrids at code 0 (deg) | 86.26 | 85.26 | 84.59 | 85.36 | model | nereid |
-| `model.quad_deg_c1` | Channel quadrature, both hybrids at code 1 (deg) | 87.41 | 86.67 | 85.98 | 86.3 | model | nereid |
-| `model.quad_deg_c2` | Channel quadrature, both hybrids at code 2 (deg) | 88.51 | 88.01 | 87.32 | 87.2 | model | nereid |
-| `model.quad_deg_c3` | Channel quadrature, both hybrids at code 3 (deg) | 89.63 | 89.38 | 88.68 | 88.12 | model | nereid |
-| `model.quad_deg_c4` | Channel quadrature, both hybrids at code 4 (deg) | 90.77 | 90.8 | 90.09 | 89.03 | model | nereid |
-| `model.quad_deg_c5` | Channel quadrature, both hybrids at code 5 (deg) | 91.85 | 92.11 | 91.4 | 89.93 | model | nereid |
-| `model.quad_deg_c6` | Channel quadrature, both hybrids at code 6 (deg) | 92.88 | 93.35 | 92.64 | 90.78 | model | nereid |
-| `model.quad_deg_c7` | Channel quadrature, both hybrids at code 7 (deg) | 93.92 | 94.61 | 93.89 | 91.65 | model | nereid |
+| `model.quad_deg_c0` | Channel quadrature, both hybrids at code 0 (deg) | 84.95 | 85.47 | 83.53 | 84.11 | model | nereid |
+| `model.quad_deg_c1` | Channel quadrature, both hybrids at code 1 (deg) | 86.26 | 86.72 | 85.03 | 85.18 | model | nereid |
+| `model.quad_deg_c2` | Channel quadrature, both hybrids at code 2 (deg) | 87.52 | 87.91 | 86.48 | 86.2 | model | nereid |
+| `model.quad_deg_c3` | Channel quadrature, both hybrids at code 3 (deg) | 88.81 | 89.11 | 87.94 | 87.25 | model | nereid |
+| `model.quad_deg_c4` | Channel quadrature, both hybrids at code 4 (deg) | 90.1 | 90.37 | 89.46 | 88.3 | model | nereid |
+| `model.quad_deg_c5` | Channel quadrature, both hybrids at code 5 (deg) | 91.39 | 91.57 | 90.91 | 89.41 | model | nereid |
+| `model.quad_deg_c6` | Channel quadrature, both hybrids at code 6 (deg) | 92.63 | 92.7 | 92.29 | 90.48 | model | nereid |
+| `model.quad_deg_c7` | Channel quadrature, both hybrids at code 7 (deg) | 93.88 | 93.84 | 93.69 | 91.57 | model | nereid |
+| `model.core_offset_deg_c0` | The cores' own offset, both hybrids at code 0 (deg) | -0.3711 | 0.0867 | -1.022 | -0.7591 | model | nereid |
+| `model.core_offset_deg_c4` | The cores' own offset, both hybrids at code 4 (deg) | 0.4707 | -0.26 | -0.3175 | -0.1372 | model | nereid |
+| `model.core_offset_deg_c7` | The cores' own offset, both hybrids at code 7 (deg) | 1.242 | -0.3905 | 0.3205 | 0.606 | model | nereid |
 | `model.code_a` | Chosen trim code, hybrid A | 4 | 4 | 4 | 5 | model | nereid |
-| `model.code_b` | Chosen trim code, hybrid B | 3 | 3 | 3 | 5 | model | nereid |
-| `model.quadrature_deg` | Channel quadrature at the chosen pair (deg) | 90.2 | 90.09 | 89.38 | 89.93 | model | nereid |
-| `model.phase_error_deg` | Quadrature phase error after trim (deg) | 0.1988 | 0.0874 | 0.6177 | 0.0717 | model | nereid |
-| `model.imbalance_db` | I/Q amplitude imbalance after trim (dB) | 0.0036 | 0.0269 | 0.0377 | 0.034 | model | nereid |
-| `model.image_rejection_db` | Image rejection after trim (dB) | 55.15 | 55.26 | 44.72 | 53.75 | model | nereid |
-| `model.gain_i_db` | Conversion gain, I output (dB) | 27.01 | 22.13 | 28.28 | 30.76 | model | nereid |
-| `model.gain_q_db` | Conversion gain, Q output (dB) | 27 | 22.1 | 28.24 | 30.79 | model | nereid |
-| `model.nf_db` | Channel noise figure, estimate from .noise (dB) | 4.583 | 8.075 | 4.392 | 2.698 | model | nereid |
+| `model.code_b` | Chosen trim code, hybrid B | 4 | 4 | 4 | 5 | model | nereid |
+| `model.quadrature_deg` | Channel quadrature at the chosen pair (deg) | 90.1 | 90.37 | 89.46 | 89.41 | model | nereid |
+| `model.phase_error_deg` | Quadrature phase error after trim (deg) | 0.101 | 0.3718 | 0.5442 | 0.5911 | model | nereid |
+| `model.imbalance_db` | I/Q amplitude imbalance after trim (dB) | 0.0045 | 0.0307 | 0.0392 | 0.0355 | model | nereid |
+| `model.image_rejection_db` | Image rejection after trim (dB) | 60.74 | 48.65 | 45.58 | 45.12 | model | nereid |
+| `trim.model_image_rejection_db` | Image rejection at the pair that the transistor search chose (dB) | 60.74 | 48.65 | 45.58 | 45.12 | model, in the trim bench | nereid |
+| `model.gain_i_db` | Conversion gain, I output (dB) | 27.01 | 22.12 | 28.28 | 30.76 | model | nereid |
+| `model.gain_q_db` | Conversion gain, Q output (dB) | 27 | 22.09 | 28.24 | 30.79 | model | nereid |
+| `model.nf_db` | Channel noise figure, estimate from .noise (dB) | 4.583 | 8.083 | 4.391 | 2.697 | model | nereid |
 | `model.lna_nf_db` | LNA noise figure (dB) | 2.712 | 4.246 | 2.466 | 1.814 | model | nereid |
 
 ## Plots
@@ -121,14 +126,14 @@ Both mixer cores are drawn together as one common-centroid array.
 
 | Run | Command | Commit | Verdict | Report written | Checks |
 |---|---|---|---|---|---|
-| nereid | `signoff run signoff/nereid.toml` | 00cc121 | PASS | 2026-12-23 23:36 UTC | lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
-| iq_mixer_core | `signoff run signoff/iq_mixer_core.toml` | 00cc121 | PASS | 2026-12-23 23:15 UTC | lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
+| nereid | `signoff run signoff/nereid.toml` | d3e81fc | PASS | 2026-12-24 02:19 UTC | lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
+| iq_mixer_core | `signoff run signoff/iq_mixer_core.toml` | d3e81fc | PASS | 2026-12-24 01:57 UTC | lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
 
 ## Open items
 
 | Item | Reason |
 |---|---|
-| `channel_cpu_time` | one channel run with the extracted mixer cores takes 236 s of user CPU at tt at its 0.4 ps step (`make cputime CPU_CORNERS=tt` on commit b7ea989, with two other runs on the 8-core machine), and the trim bench 480 s, against the plan's 90 s for a channel run; the device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve; the whole CI has not been timed on 2 cores |
+| `channel_cpu_time` | one channel run with the extracted mixer cores takes 222 s of user CPU at tt at its 0.4 ps step, and the trim bench with the model's blocks beside it 684 s (`make cputime CPU_CORNERS=tt` on commit 076080c), against the plan's 90 s for a channel run; the device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve; the whole CI has not been timed on 2 cores |
 | `records_offset_sweep` | tool: signoff sim names each run folder after every --at value, so a sweep of twenty values fails with errno 36 (file name too long); records/offset/run.sh writes the replayed harmonics into include files under build/offset/replay instead and runs the corners in turn, which stands in |
 | `lo_level_at_quads` | the plan gives each quad at least 0.32 V peak differential of LO; with the harmonic traps the channel bench reads 0.286 to 0.300 V at the corners and 0.280 to 0.300 V at the four crossings on commit e7bcedb (0.246 V at the Q quads with Q 9 coils at ss_hot on commit 110134b), because the larger traps lower the tank coil and with it the node impedance; conversion gain still reads at least 22.4 dB at ss_hot and the LO slope between 0.2 and 0.28 V holds its row; records/ampm/run.sh shows that more drive would hardly change the cores' AM-PM |
 | `crossing_if_spread` | the IF quadrature at code 4 lies within +/-2 deg of tt (90.10 deg) at the four corners and three crossings, but reads 86.92 deg (-3.18 deg) with fast HBTs and slow passives at -40 C and 2.625 V (`signoff sim crossings/nereid_crossings.toml channel --corner hbt_bcs_passive_wcs`), where the LO quadrature at the quads reads 87.92 deg and the cores' offset -1.00 deg; the slow passives lengthen the lines and the fast, cold HBTs turn the remaining split into phase at about 6 deg/dB; the calibration room there is recorded in the crossing notes, and the trim span was not widened, because the split fix already took it from 8.94 to 7.44 deg |
