@@ -63,6 +63,7 @@ Other targets:
 | `records/offset/run.sh` | the isolating runs of the cores' own quadrature offset |
 | `records/traps/run.sh` | the LO path and the buffer's output impedance for each set of harmonic traps |
 | `records/passives/run.sh` | the isolating runs of the LO quadrature's passive-corner spread (families, element groups and coils) in hybrid_ac |
+| `records/faults/run.sh PATCH [CORNER]` | the model bench with and without a planted fault, side by side, with both sets of figures |
 | `make room` | the channel at codes (0, 0) and (7, 7) at every corner's and crossing's own supply and temperature, with the room left for a calibration at each end (`ROOM_CASES="..."` to narrow them) |
 | `make cputime` | CPU time of one channel run and one trim bench at tt, ss_hot and ff_cold (a benchmark, not a test) |
 | `make layout` | draws the mixer cores (`build/gds/iq_mixer_core.gds`) and their picture `doc/iq_mixer_core.png` |
@@ -214,6 +215,6 @@ A slip of the coils to 26 pH (two digits exchanged) was tried first. It still me
 | `nereid/` | the hybrid calculator, the phase meter, the channel post-processing, the trim search, the model, the trim register's and flow's bench scripts and the datasheet writer |
 | `signoff/` | the sign-off configurations (`nereid`, kind models, and `iq_mixer_core`, kind analog), the locked limits and the pending list |
 | `crossings/` | the crossing corners and the script behind `make crossings` |
-| `records/` | scripts and decks of the recorded runs outside CI: the split bias before and after, the time step, the re-centring variants and the cores' offset |
+| `records/` | scripts and decks of the recorded runs outside CI: the split bias before and after, the time step, the re-centring variants, the cores' offset, the traps, the passive families, the cores' AM-PM and the model with a planted fault |
 | `tests/` | pytest, with `tests/cases/` for the project's own inputs, `tests/fixtures/` for figures typed in from elsewhere and `tests/faults/` for the planted faults |
 | `doc/` | the datasheet and its plots, the design review table, the design failure notes, the crossing runs and the layout picture |

@@ -47,12 +47,14 @@ The split fix costs trim span, 7.44 deg at tt in hybrid_ac against 8.94 deg befo
 
 The trim bench and `mixer_lo` ran afterwards at the four crossings, each case in a script of its own (`BENCHES="trim mixer_lo" CASES=CASE crossings/run.sh 2`, four side by side). The choices are made at 2.5 V and 27 C and held at the case's own supply and temperature.
 
-| Case | Codes A, B | Phase error after trim | Imbalance after trim | Model error | LO slope, 0.2 to 0.28 V |
-|---|---|---|---|---|---|
-| `ss_cold_high` | 4, 4 | 0.52 deg | 0.03 dB | 0.62 deg | 0.089 dB/dB |
-| `ff_hot_low` | 5, 5 | 0.11 deg | 0.02 dB | 0.42 deg | 0.146 dB/dB |
-| `hbt_wcs_passive_bcs` | 4, 4 | 0.26 deg | 0.00 dB | 0.36 deg | 0.222 dB/dB |
-| `hbt_bcs_passive_wcs` | 6, 5 | 0.54 deg | 0.04 dB | 0.31 deg | 0.007 dB/dB |
+| Case | Codes A, B | Phase error after trim | Imbalance after trim | Model error, LO path run of the whole channel | Model error, block runs | Model at the search's runs, worst | LO slope, 0.2 to 0.28 V |
+|---|---|---|---|---|---|---|---|
+| `ss_cold_high` | 4, 4 | 0.52 deg | 0.03 dB | 0.62 deg | 0.010 deg | 0.083 deg | 0.089 dB/dB |
+| `ff_hot_low` | 5, 5 | 0.11 deg | 0.02 dB | 0.42 deg | 0.045 deg | 0.043 deg | 0.146 dB/dB |
+| `hbt_wcs_passive_bcs` | 4, 4 | 0.26 deg | 0.00 dB | 0.36 deg | 0.058 deg | 0.032 deg | 0.222 dB/dB |
+| `hbt_bcs_passive_wcs` | 6, 5 | 0.54 deg | 0.04 dB | 0.31 deg | 0.014 deg | 0.041 deg | 0.007 dB/dB |
+
+The last two model columns come from the trim bench run again on commit e7ba276, with the model built from block runs (`BENCHES=trim CASES=CASE crossings/run.sh 1`, two cases side by side). The netlist is the same, and the codes, phase errors and imbalances repeat to the digit. The model chose the transistors' pair in every case, including the half step (6, 5) with fast HBTs and slow passives, which none of its runs holds.
 
 ### Resistor and MIM corners apart
 
