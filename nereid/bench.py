@@ -67,6 +67,12 @@ def command_paths():
     return folder, header, nominal, netlist
 
 
+def print_figures(result):
+    """A command bench's figures, one per line, whole numbers as they are."""
+    for name, value in result.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+
+
 def spiceinit():
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]

@@ -119,11 +119,11 @@ def _phasor(time, values, freq, stop=BLOCK_STOP, start=RECORD_START):
 
 def read_lo_drive(path, code):
     time, (buffer_p, buffer_n, *pins) = phase.read_columns(path, 6)
+    inside = (time >= RECORD_START) & (time <= DRIVE_STOP)
     levels = {}
     for name, values in zip(PINS, pins):
         harmonics = [_phasor(time, values, harmonic * LO_FREQ, DRIVE_STOP)
                      for harmonic in range(1, HARMONICS + 1)]
-        inside = (time >= RECORD_START) & (time <= DRIVE_STOP)
         levels[name] = (float(values[inside].mean()), harmonics)
     drive = LoDrive(code=code, buffer_p=_phasor(time, buffer_p, LO_FREQ, DRIVE_STOP),
                     buffer_n=_phasor(time, buffer_n, LO_FREQ, DRIVE_STOP), pins=levels)
@@ -333,35 +333,37 @@ def pair_figures(blocks, code_a, code_b):
 
 # BLOCK RUNS
 
+def _run(folder, deck, header, netlist, edits=()):
+    return bench.run(folder, deck, bench.compose(deck, header, netlist, edits))
+
+
 def _drive_and_cores(folder, header, netlist, code):
     """One LO drive run, then the cores with its pins replayed."""
     codes = (r"^\.param code_a=\S+ code_b=\S+", f".param code_a={code} code_b={code}", "code parameter")
     lo_folder = folder / f"lo_{code}"
-    bench.run(lo_folder, "model_lo.sp", bench.compose("model_lo.sp", header, netlist, (codes,)))
+    _run(lo_folder, "model_lo.sp", header, netlist, (codes,))
     drive = read_lo_drive(lo_folder / "model_lo.txt", code)
 
     cores_folder = folder / f"cores_{code}"
     cores_folder.mkdir(parents=True, exist_ok=True)
     (cores_folder / "pins.inc").write_text(pins_include(drive))
-    bench.run(cores_folder, "model_cores.sp", bench.compose("model_cores.sp", header, netlist))
+    _run(cores_folder, "model_cores.sp", header, netlist)
     return drive, read_cores(cores_folder / "model_cores.txt", code)
 
 
 def _mixer_level(folder, header, netlist, level):
     edit = (r"^\.param lo=\S+", f".param lo={level}", "LO level")
     run_folder = folder / f"mixer_{level}"
-    bench.run(run_folder, "model_mixer.sp", bench.compose("model_mixer.sp", header, netlist, (edit,)))
+    _run(run_folder, "model_mixer.sp", header, netlist, (edit,))
     return read_mixer_level(run_folder / "model_mixer.txt")
 
 
 def _front_end(folder, header, netlist):
-    log = bench.run(folder / "front_end", "model_rf.sp", bench.compose("model_rf.sp", header, netlist))
-    return read_front_end(log)
+    return read_front_end(_run(folder / "front_end", "model_rf.sp", header, netlist))
 
 
 def _hybrid(folder, header, netlist):
-    log = bench.run(folder / "hybrid", "model_hybrid.sp", bench.compose("model_hybrid.sp", header, netlist))
-    return read_hybrid(log)
+    return read_hybrid(_run(folder / "hybrid", "model_hybrid.sp", header, netlist))
 
 
 def submit_blocks(pool, folder, header, netlist, corner=True):
@@ -425,11 +427,7 @@ def main():
     finally:
         pool.shutdown(cancel_futures=True)
 
-    for name, value in result.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4f}")
+    bench.print_figures(result)
     return 0
 
 

@@ -133,10 +133,10 @@ def model_checks(nominal, held, search_runs, code_a, code_b, held_quadrature):
         result[f"model_{label}_deg"] = predicted
     result["model_search_error_deg"] = worst
     result["model_code_a"], result["model_code_b"] = model.choose(nominal)
-    predicted = model.quadrature(held, code_a, code_b)
-    result["model_quadrature_deg"] = predicted
-    result["model_error_deg"] = abs(predicted - held_quadrature)
-    result["model_image_rejection_db"] = model.pair_figures(held, code_a, code_b)["image_rejection_db"]
+    at_pair = model.pair_figures(held, code_a, code_b)
+    result["model_quadrature_deg"] = at_pair["quadrature_deg"]
+    result["model_error_deg"] = abs(at_pair["quadrature_deg"] - held_quadrature)
+    result["model_image_rejection_db"] = at_pair["image_rejection_db"]
     return result
 
 
@@ -193,13 +193,9 @@ def main():
         channel_pool.shutdown(cancel_futures=True)
         model_pool.shutdown(cancel_futures=True)
 
-    print(f"code_a = {code_a}")
-    print(f"code_b = {code_b}")
-    print(f"quadrature_deg = {held['quadrature_deg']:.4f}")
-    print(f"phase_error_deg = {held['phase_error_deg']:.4f}")
-    print(f"imbalance_db = {held['imbalance_db']:.4f}")
-    for name, value in checks.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    bench.print_figures({"code_a": code_a, "code_b": code_b,
+                         **{name: held[name] for name in ("quadrature_deg", "phase_error_deg", "imbalance_db")},
+                         **checks})
     return 0
 
 

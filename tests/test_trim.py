@@ -181,7 +181,8 @@ def fake_main_runs(tmp_path, monkeypatch, register=lambda a, b: (a, b), model_qu
     monkeypatch.setattr(trim.logic, "shift", lambda a, b, folder: register(a, b))
     monkeypatch.setattr(trim.model, "submit_blocks", fake_blocks)
     monkeypatch.setattr(trim.model, "quadrature", fake_quadrature)
-    monkeypatch.setattr(trim.model, "pair_figures", lambda blocks, a, b: {"image_rejection_db": 41.0})
+    monkeypatch.setattr(trim.model, "pair_figures", lambda blocks, a, b: {
+        "quadrature_deg": fake_quadrature(blocks, a, b), "image_rejection_db": 41.0})
     return calls
 
 
