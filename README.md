@@ -18,7 +18,7 @@ The trim banks are antisymmetric: the banks of cells 1 and 3 take the trim bits 
 
 ## Results
 
-The figures at code 4 come from the channel bench in run K, the whole CI on a clean clone of commit d3e81fc (`.ci/run` with an empty HOME, 1439 s on 8 cores, SIGNOFF PASS for both configurations). "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics.
+The figures at code 4 come from the channel bench in run L, the whole CI on a clean clone of commit f1a7292 (`.ci/run` with an empty HOME, 1406 s on 8 cores, SIGNOFF PASS for both configurations). "Layout" means a simulation of the extracted mixer cores with the rest of the channel as schematics.
 
 At the reset code 4 on both hybrids:
 
@@ -37,7 +37,7 @@ At the reset code 4 on both hybrids:
 | Supply power | 65.2 mW | 61.3 mW | 60.6 mW | 69.2 mW | at most 82 mW at tt | layout |
 | Peak Vce, devices whose base cannot sink | 1.21 V | 1.28 V | 1.15 V | 1.21 V | at most 1.4 V (project row) | layout |
 
-Code 4 reads within 0.11 deg of 90 deg at tt, and the IF quadrature at code 4 stays within 1.8 deg of tt at the four corners. The traps took the 60 GHz common mode at the buffer outputs from 43 to 53 mV down to 3 to 9 mV (`records/traps/run.sh`), and the hybrid's split, now held against the MIM corner, keeps the cores' own offset within 0.5 deg. After trim, run K reads at most 0.59 deg of phase error at the corners (ff_cold) and 1.56 deg in the worst of the 10 mismatch samples at tt, with at most 0.19 dB of imbalance, and the mixer's LO slope between 0.2 and 0.28 V at the quad pins reads 0.2242 dB/dB at ss_hot against 0.25. `doc/datasheet.md` holds every row of run K.
+Code 4 reads within 0.11 deg of 90 deg at tt, and the IF quadrature at code 4 stays within 1.8 deg of tt at the four corners. The traps took the 60 GHz common mode at the buffer outputs from 43 to 53 mV down to 3 to 9 mV (`records/traps/run.sh`), and the hybrid's split, now held against the MIM corner, keeps the cores' own offset within 0.5 deg. After trim, run L reads at most 0.59 deg of phase error at the corners (ff_cold) and 1.56 deg in the worst of the 10 mismatch samples at tt, with at most 0.19 dB of imbalance, and the mixer's LO slope between 0.2 and 0.28 V at the quad pins reads 0.2242 dB/dB at ss_hot against 0.25. `doc/datasheet.md` holds every row of run L.
 
 Outside CI, the crossing runs and `make room` on the same netlist (`doc/crossings.md`) find the cores' offset within 0.25 deg at three crossings and -1.00 deg with fast HBTs and slow passives at -40 C, where the IF quadrature at code 4 reads 3.18 deg below tt (listed in `signoff/pending`). 90 deg lies inside codes (0, 0) to (7, 7) at every corner and crossing with at least 1.62 deg to spare at each end, and the LO buffer carries 11.73 to 12.09 mA everywhere that was run. The split fix rests on the MIM and resistor corners moving together. With the two apart the cores' offset reads -2.09 to +1.01 deg, and with fast, cold HBTs, slow resistors and fast MIMs the IF quadrature at code 4 reads 85.93 deg with only 0.98 deg of room above 90 deg (listed in `signoff/pending`).
 
@@ -111,7 +111,7 @@ The search runs only rank the codes, so they are short: RF at 30.5 GHz gives a 5
 `nereid/model.py` predicts the channel's quadrature, gains, image rejection and noise figure at every code pair from block runs at the corner, and the `model` bench prints them. No block run holds the whole channel. The LO path runs without the RF path, and the cores see the LO path only through the waveforms at their pins, which a second run replays on ideal sources with the LNA in front. Its equations:
 
 - The LO at each core is the sum of the two hybrids' outputs, L_I = U+ h_A,loi(a) - U- h_B,loi(b) and L_Q = U+ h_A,loq(a) - U- h_B,loq(b). U+ and U- are the 30 GHz phasors at the buffer outputs, each at its own hybrid's code, and h are each hybrid's port voltages over its input voltage at code a or b, with the other hybrid at code 4.
-- The AC run holds the quads at balance, and its transfers read the LO quadrature 0.43, 0.63 and 0.78 deg above the LO drive run's pins at codes 0, 4 and 7 at tt, and 0.15 to 0.80 deg over the four corners (`ac_lo_error_deg_c0` to `_c7` of the model bench in run K). Each core's L is therefore scaled by the ratio of the LO drive run's pin fundamental to the AC value.
+- The AC run holds the quads at balance, and its transfers read the LO quadrature 0.43, 0.63 and 0.78 deg above the LO drive run's pins at codes 0, 4 and 7 at tt, and 0.15 to 0.80 deg over the four corners (`ac_lo_error_deg_c0` to `_c7` of the model bench in run L). Each core's L is therefore scaled by the ratio of the LO drive run's pin fundamental to the AC value.
 - The quadrature is arg(L_Q / L_I) plus the cores' own offset, the cores run's IF quadrature less the LO quadrature at its pins.
 - Terms that move with the code come from runs at codes 0, 4 and 7 on both hybrids. U+ and U- are taken between those codes at their own hybrid's code, and the scale ratios and the cores' offset in A + B, the half-step count of the search.
 - Each gain is the cores run's gain at code 4, moved along the mixer's slope by the change of that core's LO level in dB, and from 500 MHz to 100 MHz by the IF load's response.
@@ -130,9 +130,9 @@ The model follows the production procedure. For each process corner it chooses t
 
 The trim bench runs the same blocks beside its channel runs and judges the model twice. Under the search's header it prints the model's quadrature at each of the search's own runs (`model_low_deg`, `model_mid_deg` and `model_high_deg` beside `search_low_deg` and the others) and the worst difference, `model_search_error_deg`, which the project row `model_search_agreement` holds to 1 deg. Under the held run's header it prints `model_error_deg` at the transistors' chosen pair (row `model_agreement`) and `model_image_rejection_db`, the model's image rejection at that pair, beside the model bench's own at its own pair. It also prints the model's own choice (`model_code_a`, `model_code_b`). The model is left out of a mismatch sample, because each deck draws the kit's mismatch in its own instance order, so the model's blocks would hold a different sample from the channel's. In run D (commit 0b3f0ee), before this was done, the model missed the samples' quadrature by 0.02 to 1.12 deg, against 0.01 to 0.31 deg at the corners.
 
-The cores add their own quadrature offset to the LO quadrature at the quads. With the split bias and before the harmonic traps it read -5.1 deg at ss_hot to +1.7 deg at ff_cold at code 4. `records/offset/run.sh` takes it apart by replaying each corner's pin waveforms on ideal sources: most of it was the LO buffer's second harmonic, which both hybrids pass to the quad bases as common mode, more at the near-end (loq) ports, and the rest comes from the odd harmonics, the I/Q level difference (3.5 to 5.9 deg/dB) and a coupling of the LO quadrature error through the transconductor bases that the two cores share. It depends on the LO drive, not on the cores' own corner, which is why the cores run replays the pins and why its LNA stays in front. With the traps it still moves with the code, by 0.48 to 1.61 deg between codes 0 and 7 (run K, `core_offset_deg_c0` and `_c7`: -0.37 to +1.24 deg at tt, +0.09 to -0.39 deg at ss_hot, -1.02 to +0.32 deg at ss_cold, -0.76 to +0.61 deg at ff_cold).
+The cores add their own quadrature offset to the LO quadrature at the quads. With the split bias and before the harmonic traps it read -5.1 deg at ss_hot to +1.7 deg at ff_cold at code 4. `records/offset/run.sh` takes it apart by replaying each corner's pin waveforms on ideal sources: most of it was the LO buffer's second harmonic, which both hybrids pass to the quad bases as common mode, more at the near-end (loq) ports, and the rest comes from the odd harmonics, the I/Q level difference (3.5 to 5.9 deg/dB) and a coupling of the LO quadrature error through the transconductor bases that the two cores share. It depends on the LO drive, not on the cores' own corner, which is why the cores run replays the pins and why its LNA stays in front. With the traps it still moves with the code, by 0.48 to 1.61 deg between codes 0 and 7 (run L, `core_offset_deg_c0` and `_c7`: -0.37 to +1.24 deg at tt, +0.09 to -0.39 deg at ss_hot, -1.02 to +0.32 deg at ss_cold, -0.76 to +0.61 deg at ff_cold).
 
-In run K the model and the transistors agree as follows. The search runs are at 2.5 V and 27 C with the corner's process, and the held pair at the corner's own conditions. ss_cold shares its search with ss_hot.
+In run L the model and the transistors agree as follows. The search runs are at 2.5 V and 27 C with the corner's process, and the held pair at the corner's own conditions. ss_cold shares its search with ss_hot.
 
 | Corner | Search (0, 0), transistors / model | Third search run | (7, 7) | Worst at the search's runs | Held pair | Held, transistors / model | Image rejection on the model, own pair / transistors' pair |
 |---|---|---|---|---|---|---|---|
@@ -173,7 +173,7 @@ The testbench `tb/trim_reg_tb.sv` checks the register against a reference model 
 
 One channel run with the extracted cores takes 222 s of user CPU at tt at its 0.4 ps step, and the trim bench with the model's blocks beside it 684 s in 338 s of wall time (`make cputime CPU_CORNERS=tt` on commit 076080c). The device models take most of it (PSP103, r3_cmc and the HBT models), not the matrix solve. That is still well over the plan's 90 s, which is listed as open. The traps and the unit tails had taken one channel run to 378 s at the 0.2 ps step, and the landed CI of commit c88deba to 5091 s. Tail degenerations as one rppd several units wide, ten Nx=3 mixer tail units in place of thirty Nx=1, and the 0.4 ps step brought it back (see the design failures).
 
-The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.4 ps step, with the model's blocks for both headers two at a time beside them. The model bench runs its seventeen block runs three at a time, the bias step bench takes about 25 s a corner, and the trim register's flow takes about a minute. Run K, the whole CI on a clean clone of commit d3e81fc, took 1439 s on 8 cores against the 30 minute aim. It has not been timed on a 2-core machine, where we would expect well over an hour.
+The trim bench runs its three search runs as 5 ns records at a 1 ps step, two of them side by side, and then the held run with the bench's own 20 ns record and 0.4 ps step, with the model's blocks for both headers two at a time beside them. The model bench runs its seventeen block runs three at a time, the bias step bench takes about 25 s a corner, and the trim register's flow takes about a minute. Run L, the whole CI on a clean clone of commit f1a7292, took 1406 s on 8 cores against the 30 minute aim. It has not been timed on a 2-core machine, where we would expect well over an hour.
 
 ## Mixer core layout
 

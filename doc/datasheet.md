@@ -126,8 +126,8 @@ Both mixer cores are drawn together as one common-centroid array.
 
 | Run | Command | Commit | Verdict | Report written | Checks |
 |---|---|---|---|---|---|
-| nereid | `signoff run signoff/nereid.toml` | d3e81fc | PASS | 2026-12-24 02:19 UTC | lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
-| iq_mixer_core | `signoff run signoff/iq_mixer_core.toml` | d3e81fc | PASS | 2026-12-24 01:57 UTC | lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
+| nereid | `signoff run signoff/nereid.toml` | f1a7292 | PASS | 2026-12-24 03:15 UTC | lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
+| iq_mixer_core | `signoff run signoff/iq_mixer_core.toml` | f1a7292 | PASS | 2026-12-24 02:53 UTC | lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
 
 ## Open items
 

@@ -119,7 +119,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **The cores' own offset taken apart.** On commit 55396c0 at code 4 the cores add -5.11 deg (ss_hot) to +1.66 deg (ff_cold) to the LO quadrature at the quads. `records/offset/run.sh` replays each corner's pin waveforms from an LO path run on ideal sources at the pins, and the replay reads the LO path's offset within 0.06 deg at all eight corners and crossings, so the hybrid ports' impedance plays no part beyond the waveform it sets. Taking the drive apart at ss_hot gives -3.51 deg for the common mode, -0.72 for the differential harmonics, -1.48 for the Q/I level (3.5 deg/dB, and 4.4 to 5.9 at tt and cold, not the 7 to 9 deg/dB that the channel suggested), +0.35 for the LO quadrature error and +0.25 for the cores under an ideal 90 deg drive, which the schematic cores read as 0.00. The common mode is mostly the LO buffer's second harmonic (35 to 63 mV at its outputs), which both hybrids pass to the quad bases, and the near-end (loq) ports carry 21 to 30 % more of it than the far-end ports. Each core's IF phase moves by about 0.3 deg per mV of it, so the Q core moves further. The near end also carries up to 11 times the third harmonic and 3 to 4 times the fifth. The LO quadrature error term passes through the transconductor bases that the cores share, and it vanishes when each core has its own LNA. The RF source (at most 0.34 deg) and the cores' own HBT corner under the same drive (at most 0.21 deg) are minor, so the slow-HBT crossing differs from its fast-HBT partner through its drive, not its cores. The offset also moves with the trim code, from -5.65 to -4.20 deg at ss_hot and from +3.39 to +0.89 deg at ff_cold between codes 0 and 7, and the model, which holds its code-4 offset at every code, does not follow it.
 - **Buffer harmonics left in place.** A common-mode trap at 60 GHz on the buffer outputs (or a 150 GHz trap for the fifth harmonic) would take out most of the offset, but not its corner spread in the IF. With the hybrids driven by the buffer's fundamental alone (`records/offset/run.sh`, run `buffer_fundamental`) the offset stays within -1.01 to +1.86 deg, and the IF quadrature at code 4 (the LO quadrature plus that offset) would span 88.77 to 96.82 deg over the corners and crossings, against 87.47 to 91.93 deg with the harmonics. The common-mode term cancels up to about 4 deg of the slow passives' LO error, and the 3-bit range, which holds codes 1 to 6 over about 6 to 8 deg, could not hold the wider spread. Not mended. It is the next change to make together with a hybrid whose quadrature moves less with the MIM corner.
 - **The model's LO path run was the whole channel.** (Commit 30c9262 and before.) To carry the cores' offset, the LO path run held the bias tree, LNA, buffer, both hybrids and the mixer at code 4 under the held run's own header. Wherever the trim held code 4, `model_agreement` compared the channel with itself on a shorter record, and away from code 4 the model held the code-4 offset. In the CI run of commit b71ab23 the search at ff, 2.5 V and 27 C read 88.26, 93.45 and 89.94 deg at (0, 0), (7, 7) and (3, 2), where the model's equations gave 86.84, 94.04 and 89.37 deg, because the offset moved from +3.39 to +0.89 deg between codes 0 and 7. The row compared only the chosen pair and read 0.77 deg. Fix: the LO path runs without the RF path (the LO drive run), the cores run with the LNA in front and their pins held at the drive run's waveforms, both at codes 0, 4 and 7, and the trim bench also judges the model at the search's own runs (row `model_search_agreement`).
-- **The AC transfers read the LO quadrature high.** With the buffer outputs of the LO drive run, the hybrids' AC transfers put the LO quadrature at the pins 0.43, 0.63 and 0.78 deg above the drive run's own pins at codes 0, 4 and 7 at tt, and 0.15 to 0.80 deg over the four corners (model bench, run K). The AC run holds the quads at balance, and we take the difference to be their load over the LO cycle, which is not the balanced one. This was not taken further. With the shared bias and no traps the two had agreed within 0.2 deg (entry above). Fix: each core's LO is scaled by the ratio of the drive run's pin fundamental to the AC value, between the drive codes, and the model bench prints the difference at each drive code (`ac_lo_error_deg_c0`, `_c4`, `_c7`).
+- **The AC transfers read the LO quadrature high.** With the buffer outputs of the LO drive run, the hybrids' AC transfers put the LO quadrature at the pins 0.43, 0.63 and 0.78 deg above the drive run's own pins at codes 0, 4 and 7 at tt, and 0.15 to 0.80 deg over the four corners (model bench, run L). The AC run holds the quads at balance, and we take the difference to be their load over the LO cycle, which is not the balanced one. This was not taken further. With the shared bias and no traps the two had agreed within 0.2 deg (entry above). Fix: each core's LO is scaled by the ratio of the drive run's pin fundamental to the AC value, between the drive codes, and the model bench prints the difference at each drive code (`ac_lo_error_deg_c0`, `_c4`, `_c7`).
 - **Second noise analysis not found.** The front-end deck read its IF noise with `setplot noise3` and ngspice stopped with "no such plot", because a one-point noise sweep makes one plot per analysis. Fix: the second analysis is `noise2`.
 - **Unsaved source nodes.** The first LO path deck took the RF reference from the source nodes without saving them, and ngspice stopped with "no such vector". Fix: the deck saves them.
 
