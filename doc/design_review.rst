@@ -256,6 +256,12 @@ with its severity, what was done about it, and the test or run that covers it no
        (4, 4) and its image rejection falls from 60.74 to 47.20 dB.
      - ``records/faults/run.sh tests/faults/trim_bank.patch tt``, recorded in the
        README; the fault itself is caught by ``trim_step_evenness`` in CI
+   * - R14
+     - The LNA's common mode oscillates when the RF source shorts it, and
+       ``lna_stability`` forms mu on the differential mode only.
+     - minor
+     - The row names its mode; the Ports table names the source's common mode.
+     - README and datasheet, Ports
    * - 23
      - The LO buffer's second harmonic reaches the quad bases as common mode and sets
        most of the cores' offset. It cancels the hybrids' passive-corner error only

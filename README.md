@@ -2,7 +2,7 @@
 
 nereid-mix is a 30 GHz I/Q downconversion channel on IHP SG13G2 for a Ka-band radar sensor. A differential cascode LNA drives two double-balanced Gilbert mixers. The LO is buffered by a cascoded differential pair, and each side of the buffer drives a four-cell trans-directional (TRD) coupled-line hybrid. Hybrid A on LO+ gives 0 and 90 degrees, hybrid B on LO- gives 180 and 270 degrees, so the quadrature is set by passive hybrids and not by a coupled oscillator. A 3-bit capacitor bank on every Cs of each hybrid trims the residual phase error. The channel runs from 2.5 V and draws its bias from one 100 uA reference current. The LO buffer has bias levels of its own (base, cascode and a tail level from a second beta helper), so its 2xLO ripple stays off the bias of the LNA and the mixers, and every tail current source keeps at least 0.2 V of Vce at the lowest point of the LO cycle.
 
-The LO buffer's hard-switched pair puts out a square-wave current, so each output carries series traps at 60, 90 and 150 GHz. Without them its second harmonic reaches the quad bases as common mode and its third and fifth reach the hybrids' near-end (loq) ports at two to three times the far-end level, and each moves the Q quads' zero crossings against the I quads'. Each hybrid's isolated port is terminated at 122 ohm rather than 50 ohm. The coils' loss makes the quadrature follow the electrical length, which the MIM corner sets, and the reflected through wave opposes that, so the LO quadrature at the quads moves by about 1 deg over the passive corners instead of 3.5 deg. The hybrid's coils and fixed Cs sit 5 % below the coupler's design values, which puts the peak of its I/Q split near the slow MIM corner. The MIM corner then opposes the output terminations' rppd corner instead of adding to it, and the Q level at the quads stays within -0.20 to +0.12 dB of the I level at code 4 over the four corners, so the mixer cores, which turn split into IF phase at 3 to 6 deg/dB, add at most 0.5 deg of their own. The I and Q mixer cores are drawn together as one common-centroid array from the kit's npn13G2 and rppd cells, and every bench simulates their extraction. Each transconductor is eight Nx=1 units and each tail ten, because the kit draws one mismatch per device instance whatever its size.
+The LO buffer's hard-switched pair puts out a square-wave current, so each output carries series traps at 60, 90 and 150 GHz. Without them its second harmonic reaches the quad bases as common mode and its third and fifth reach the hybrids' near-end (loq) ports at two to three times the far-end level, and each moves the Q quads' zero crossings against the I quads'. Each hybrid's isolated port is terminated at 122 ohm rather than 50 ohm. The coils' loss makes the quadrature follow the electrical length, which the MIM corner sets, and the reflected through wave opposes that, so the LO quadrature at the quads moves by about 1 deg over the passive corners instead of 3.5 deg. The hybrid's coils and fixed Cs sit 5 % below the coupler's design values, which puts the peak of its I/Q split near the slow MIM corner. The MIM corner then opposes the output terminations' rppd corner instead of adding to it, and the Q level at the quads stays within -0.20 to +0.12 dB of the I level at code 4 over the four corners, so the mixer cores, which turn split into IF phase at 3 to 6 deg/dB, add at most 0.5 deg of their own. The I and Q mixer cores are drawn together as one common-centroid array from the kit's npn13G2 and rppd cells, and every bench simulates their extraction. The LNA's common mode is stable only with that extraction. With the cores' schematic the channel oscillates in common mode at -40 C. Each transconductor is eight Nx=1 units and each tail ten, because the kit draws one mismatch per device instance whatever its size.
 
 ```
  rfp,rfn ──► lna ──────────────┬──────────────► iq_mixer (I core) ──► ifip,ifin
@@ -75,7 +75,7 @@ Other targets:
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
-| `rfp`, `rfn` | input | 0 V DC outside | 30.1 GHz, -40 dBm from a 100 ohm differential source |
+| `rfp`, `rfn` | input | 0 V DC outside | 30.1 GHz, -40 dBm from a 100 ohm differential source, each pin through 50 ohm to ground (25 ohm common mode). A source that shorts the common mode, such as a centre-tapped balun, makes the LNA oscillate in common mode. |
 | `lop`, `lon` | input | 0 V DC outside | 30 GHz, 0 dBm from a 100 ohm differential source |
 | `ifip`, `ifin`, `ifqp`, `ifqn` | output | near 2.05 V at tt | 100 MHz, each pin loaded by 0.5 pF |
 | `trim_a0`..`trim_a2`, `trim_b0`..`trim_b2` | input | 0 or vddd | bit 2 is the MSB, from `trim_reg`, reset code 4 |

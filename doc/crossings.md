@@ -180,7 +180,7 @@ Run with `BENCHES="lna_sp lna_noise mixer_lo" crossings/run.sh 2` on the netlist
 | coil Q 9 at ss_hot | 4.45 dB | -18.1 dB | 1.224 | 10.3 dB | 0.211 dB/dB | 1.04 V |
 | coil Q 17 at ff_cold | 1.67 dB | -16.7 dB | 1.116 | 15.1 dB | 0.058 dB/dB | 1.09 V |
 
-Every case meets the noise figure (6 dB), input match (-10 dB), stability (mu above 1) and LO slope (0.25 dB/dB) rows. The weakest LNA gain is 9.4 dB, at slow HBTs with fast passives and 125 C.
+Every case meets the noise figure (6 dB), input match (-10 dB), differential-mode stability (mu above 1) and LO slope (0.25 dB/dB) rows. The weakest LNA gain is 9.4 dB, at slow HBTs with fast passives and 125 C.
 
 ## Netlist with the shared bias
 
