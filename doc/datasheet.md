@@ -9,7 +9,7 @@ Every figure below is read from the sign-off runs listed under Sign-off runs. A 
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
-| `rfp`, `rfn` | input | 0 V DC outside | 30.1 GHz, -40 dBm from a 100 ohm differential source |
+| `rfp`, `rfn` | input | 0 V DC outside | 30.1 GHz, -40 dBm from a 100 ohm differential source, each pin through 50 ohm to ground (25 ohm common mode). A source that shorts the common mode, such as a centre-tapped balun, makes the LNA oscillate in common mode. |
 | `lop`, `lon` | input | 0 V DC outside | 30 GHz, 0 dBm from a 100 ohm differential source |
 | `ifip`, `ifin`, `ifqp`, `ifqn` | output | near 2.05 V at tt | 100 MHz, each pin loaded by 0.5 pF |
 | `trim_a0`..`trim_a2`, `trim_b0`..`trim_b2` | input | 0 or vddd | bit 2 is the MSB, from `trim_reg`, reset code 4 |
@@ -36,7 +36,7 @@ Every figure below is read from the sign-off runs listed under Sign-off runs. A 
 | `phase_error_stretch` | Quadrature phase error after trim, transistors, typical (stretch) (deg) | 0.1046 |  |  |  | 0.1046 at tt | at most 1.5 deg (stretch) | met (stretch) | extracted layout (`trim.phase_error_deg`) | nereid |
 | `noise_figure` | LNA noise figure at 30 GHz from .noise, schematic (dB) | 2.713 | 4.246 | 2.466 | 1.814 | 4.246 at ss_hot | at most 6 dB | met | schematic (`lna_noise.nf_db`) | nereid |
 | `input_match` | Differential input S11 at 30 GHz referred to 100 ohm, from .sp, schematic (dB) | -47.42 | -16.92 | -25.49 | -16 | -16 at ff_cold | at most -10 dB | met | schematic (`lna_sp.s11_db`) | nereid |
-| `lna_stability` | Least stability factor mu of the LNA from 1 to 100 GHz, from .sp | 1.166 | 1.166 | 1.167 | 1.166 | 1.166 at ff_cold | at least 1 | met | schematic (`lna_sp.mu_min`) | nereid |
+| `lna_stability` | Least differential-mode stability factor mu of the LNA from 1 to 100 GHz, from .sp | 1.166 | 1.166 | 1.167 | 1.166 | 1.166 at ff_cold | at least 1 | met | schematic (`lna_sp.mu_min`) | nereid |
 | `supply_power` | Supply power of the whole channel, both supplies, from a transient (mW) | 65.18 |  |  |  | 65.18 at tt | at most 82 mW | met | extracted layout (`channel.power_mw`) | nereid |
 | `image_rejection` | Image rejection on the model after trim, ideal IF quadrature combiner (dB) | 60.74 | 48.65 | 45.58 | 45.12 | 45.12 at ff_cold | at least 22 dB | met | model (`model.image_rejection_db`) | nereid |
 | `image_rejection_stretch` | Image rejection on the model after trim (stretch) (dB) | 60.74 | 48.65 | 45.58 | 45.12 | 45.12 at ff_cold | at least 30 dB (stretch) | met (stretch) | model (`model.image_rejection_db`) | nereid |
@@ -126,8 +126,8 @@ Both mixer cores are drawn together as one common-centroid array.
 
 | Run | Command | Commit | Verdict | Report written | Checks |
 |---|---|---|---|---|---|
-| nereid | `signoff run signoff/nereid.toml` | f1a7292 | PASS | 2026-12-24 03:15 UTC | lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
-| iq_mixer_core | `signoff run signoff/iq_mixer_core.toml` | f1a7292 | PASS | 2026-12-24 02:53 UTC | lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
+| nereid | `signoff run signoff/nereid.toml` | a44f114 | PASS | 2026-12-24 10:52 UTC | lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
+| iq_mixer_core | `signoff run signoff/iq_mixer_core.toml` | a44f114 | PASS | 2026-12-24 10:24 UTC | lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
 
 ## Open items
 
